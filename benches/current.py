@@ -1,0 +1,10 @@
+"""Current bench: trim at 27 C and 1.8 V, then the array current at the row's supply and temperature."""
+
+from flexcode import bench, ngspice
+
+run = bench.Run()
+macro = bench.Macro(run, ngspice.Session())
+errors, trims = macro.tester_trim()
+macro.set_conditions(run.vdd, run.temp)
+print(" ".join(f"trim_{name}={code}" for name, code in trims.items()))
+print(f"array_ma = {macro.array_current() * 1e3:.5f}")

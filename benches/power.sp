@@ -1,0 +1,20 @@
+* FlexCode power, codes alternating 0 and 255 at 100 MS/s
+.include ../spice/flexcode.spice
+.include harness.spice
+
+* every code bit toggles each cycle, set half a cycle ahead of the sampling edge
+Vcode7 code7_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode6 code6_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode5 code5_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode4 code4_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode3 code3_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode2 code2_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode1 code1_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vcode0 code0_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+
+.control
+set num_threads=1
+tran 0.1n 300n
+wrdata power.txt v(avdd) i(vavdd) v(dvdd) i(vdvdd)
+.endc
+.end

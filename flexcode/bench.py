@@ -1,0 +1,251 @@
+"""Decks for the command benches, written around the sign-off header and netlist."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from flexcode import coding, measure, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 10e-9
+EDGE = 100e-12
+FIRST_SAMPLE = 20e-9
+STAGES = 8
+
+
+class Run:
+    """Where and at what conditions the sign-off tool asked for this run."""
+
+    def __init__(self):
+        try:
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+        except KeyError as missing:
+            raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+
+def project_text(path, folder):
+    """A project file with its project includes read in, and each d_cosim program linked into the run folder.
+
+    ngspice lowers the case of a path in sim_args, so the program is named by a short link in the folder."""
+    path = Path(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and not match[1].startswith("/"):
+            lines.append(project_text(path.parent / match[1], folder))
+            continue
+        program = re.search(r'sim_args\s*=\s*\[\s*"\$ROOT/([^"]+)"', line)
+        if program:
+            # ngspice waits for ever on a missing program, so stop here
+            if not (ROOT / program[1]).exists():
+                raise SystemExit(f"{program[1]} is missing: run make coder")
+            link = Path(folder) / Path(program[1]).name.lower()
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(ROOT / program[1])
+            line = line.replace(f"$ROOT/{program[1]}", f"./{link.name}")
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def trim_params(codes):
+    return "\n".join(f".param trim_{name}={codes[name]}" for name in trim.TRIMMED)
+
+
+# clocked runs
+
+def code_sources(codes):
+    """PWL sources for the code bits. Code k is set half a cycle ahead of the rising edge that samples it."""
+    bits = np.array([[(code >> bit) & 1 for bit in range(STAGES)] for code in codes])
+    lines = []
+    for bit in range(STAGES):
+        points = [(0.0, bits[0, bit])]
+        for index in range(1, len(codes)):
+            if bits[index, bit] != bits[index - 1, bit]:
+                change = FIRST_SAMPLE + PERIOD * index - PERIOD / 2
+                points += [(change, bits[index - 1, bit]), (change + EDGE, bits[index, bit])]
+        text = " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
+        lines.append(f"Vcode{bit} code{bit}_src 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def moving_edges(count):
+    """Nominal falling edges that should move the output to each code, 1.5 cycles after the code is sampled."""
+    return FIRST_SAMPLE + PERIOD * (np.arange(count) + 1.5) + EDGE / 2
+
+
+def clocked_deck(run, codes, trims, name):
+    """Deck that plays codes through the whole macro and writes outp, outn and clk."""
+    stop = moving_edges(len(codes))[-1] + 11e-9
+    return "\n".join([
+        f"* FlexCode {name} at {run.corner}",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        project_text(ROOT / "spice/flexcode.spice", run.folder),
+        project_text(ROOT / "benches/harness.spice", run.folder),
+        trim_params(trims),
+        code_sources(codes),
+        ".control",
+        "set num_threads=1",
+        f"tran 0.2n {stop:.4g}",
+        f"wrdata {name}.txt v(outp) v(outn) v(clk)",
+        ".endc",
+        ".end",
+    ])
+
+
+def run_clocked(run, codes, trims, name, minutes=20):
+    """Run the deck in batch ngspice and return its record."""
+    deck = run.folder / f"{name}.sp"
+    deck.write_text(clocked_deck(run, codes, trims, name) + "\n")
+    log = run.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    print(text)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small", text):
+        raise SystemExit(f"ngspice failed on {deck}; see {log}")
+    return clocked_record(run.folder / f"{name}.txt", len(codes), run.vdd)
+
+
+def clocked_record(path, count, vdd):
+    """Time, v_d and the falling clock edges at the macro pin that should move each of count codes."""
+    columns = measure.read_columns(path, ["outp", "outn", "clk"])
+    time = columns["time"]
+    v_d = measure.differential(columns["outp"], columns["outn"])
+    edges = measure.clock_edges(time, columns["clk"], vdd)
+    moving = []
+    for expected in moving_edges(count):
+        near = edges[np.abs(edges - expected) < 1e-9]
+        if near.size != 1:
+            raise measure.MeasureError(f"no single falling clock edge near {expected * 1e9:.4g} ns")
+        moving.append(near[0])
+    return time, v_d, np.array(moving)
+
+
+def glitch_codes():
+    """Code sequence of the glitch bench: m, m + 1, m for each one-code step that moves a half of stages 1 to 3.
+
+    Returns the codes and the indices of the transitions to judge, two for each step."""
+    moving = []
+    for code in range(255):
+        before, after = coding.selects(code), coding.selects(code + 1)
+        if any(before[side][stage] != after[side][stage] for side in (0, 1) for stage in range(3)):
+            moving.append(code)
+    codes, judged = [], []
+    for code in moving:
+        judged += [len(codes) + 1, len(codes) + 2]
+        codes += [code, code + 1, code]
+    return codes, judged
+
+
+# operating points
+
+def select_sources():
+    """Select bits as a function of v(code), read from the coding reference, so a DC sweep of vcode plays every code.
+
+    Between codes the level may be anything; only the integer points are read."""
+    lines = []
+    for index in range(16):
+        side, stage = ("a", "b")[index // 8], index % 8 + 1
+        points = []
+        for code in range(256):
+            a, b = coding.selects(code)
+            level = (a if side == "a" else b)[stage - 1]
+            points += [f"{code - 0.4:g},{level}", f"{code + 0.4:g},{level}"]
+        lines.append(f"Bsel_{side}{stage} sel_{side}{stage} 0 V = v(dvdd) * pwl(v(code), {', '.join(points)})")
+    return "\n".join(lines)
+
+
+def trim_sources():
+    """Trim bits from unit sources that the routine alters, scaled by the bench supply."""
+    lines = []
+    for name in trim.TRIMMED:
+        for bit in range(trim.TRIM_BITS):
+            lines.append(f"Vtrim_{name}{bit} trim_{name}{bit}_set 0 dc {(trim.TRIM_MID >> bit) & 1}")
+            lines.append(f"Btrim_{name}{bit} trim_{name}{bit}_src 0 V = v(bench) * v(trim_{name}{bit}_set)")
+    return "\n".join(lines)
+
+
+def op_deck(run):
+    """Deck for operating points at the tester's conditions, with clk held low so every latch is open."""
+    return "\n".join([
+        f"* FlexCode operating points at {run.corner}",
+        f".include {run.header}",
+        f".temp {trim.TESTER_TEMP:g}",
+        f".param vdd={trim.TESTER_VDD:g}",
+        f".include {run.netlist}",
+        project_text(ROOT / "spice/flexcode.spice", run.folder),
+        project_text(ROOT / "benches/harness_op.spice", run.folder),
+        select_sources(),
+        trim_sources(),
+        "Vcode code 0 0",
+        ".end",
+    ])
+
+
+class Macro:
+    """The macro in an ngspice session, as the tester sees it: codes, trim bits, supply and temperature."""
+
+    SUPPLIES = ("vavdd", "vdvdd", "vbench")
+    LOADS = tuple(f"@r.xdut.xload_{side}{index}.rbody[i]" for side in "pn" for index in range(1, 5))
+
+    def __init__(self, run, session):
+        self.run, self.session = run, session
+        deck = run.folder / "op.sp"
+        deck.write_text(op_deck(run) + "\n")
+        session.load(deck)
+        session.command("save outp outn " + " ".join(self.LOADS))
+        self.trims = dict.fromkeys(trim.TRIMMED, trim.TRIM_MID)
+
+    def set_conditions(self, vdd, temp):
+        self.session.command(f"option temp={temp:g}")
+        for source in self.SUPPLIES:
+            self.session.command(f"alter {source} dc={vdd:g}")
+
+    def set_trims(self, codes):
+        for name in trim.TRIMMED:
+            for bit in range(trim.TRIM_BITS):
+                self.session.command(f"alter vtrim_{name}{bit} dc={(codes[name] >> bit) & 1}")
+        self.trims = dict(codes)
+
+    def levels(self, codes):
+        """v_d at each code, from DC sweeps over runs of consecutive codes."""
+        codes = sorted(set(codes))
+        found = {}
+        start = 0
+        while start < len(codes):
+            end = start
+            while end + 1 < len(codes) and codes[end + 1] == codes[end] + 1:
+                end += 1
+            self.session.command(f"dc vcode {codes[start]} {codes[end]} 1")
+            outp, outn = self.session.vector("outp"), self.session.vector("outn")
+            if outp.size != end - start + 1:
+                raise SystemExit(f"the sweep from {codes[start]} to {codes[end]} gave {outp.size} points")
+            found.update(zip(codes[start:end + 1], measure.differential(outp, outn)))
+            start = end + 1
+        return found
+
+    def array_current(self, code=128):
+        """Current of the whole array, through the eight load resistors, at one code."""
+        self.session.command(f"dc vcode {code} {code} 1")
+        return sum(abs(self.session.vector(name)[0]) for name in self.LOADS)
+
+    def tester_trim(self):
+        """The tester's routine: measure the isolating codes at 27 C and 1.8 V, solve, write the trim codes."""
+        self.set_conditions(trim.TESTER_VDD, trim.TESTER_TEMP)
+        self.set_trims(dict.fromkeys(trim.TRIMMED, trim.TRIM_MID))
+        errors = trim.solve(self.levels(trim.tester_codes()))
+        codes = trim.trim_codes(errors)
+        self.set_trims(codes)
+        return errors, codes

@@ -1,0 +1,41 @@
+"""Small PNG plots of bench records for the datasheet and make sim."""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from flexcode.measure import READ_WINDOWS  # noqa: E402
+
+
+def record(path, time, v_d, edges, values, title):
+    """v_d over the record, with the two readings of each code marked."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    axes.plot(time * 1e9, v_d * 1e3, linewidth=0.8, color="tab:blue", label="v(outn) - v(outp)")
+    for column, (start, stop) in enumerate(READ_WINDOWS):
+        axes.plot((np.asarray(edges) + (start + stop) / 2) * 1e9, values[:, column] * 1e3, "o", markersize=2.5,
+                  color=("tab:orange", "tab:green")[column], label=f"read {start * 1e9:g} to {stop * 1e9:g} ns")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("differential output (mV)")
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def linearity(path, before, after, title):
+    """INL over the 256 codes before and after trim."""
+    figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    axes.plot(np.arange(256), before, linewidth=0.8, color="tab:gray", label="before trim")
+    axes.plot(np.arange(256), after, linewidth=0.8, color="tab:blue", label="after trim")
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
