@@ -54,7 +54,7 @@ Vtrim_3b3 trim_3b3_src 0 {vdd*(floor(trim_3b/8)-2*floor(trim_3b/16))}
 Vtrim_3b2 trim_3b2_src 0 {vdd*(floor(trim_3b/4)-2*floor(trim_3b/8))}
 Vtrim_3b1 trim_3b1_src 0 {vdd*(floor(trim_3b/2)-2*floor(trim_3b/4))}
 Vtrim_3b0 trim_3b0_src 0 {vdd*(floor(trim_3b/1)-2*floor(trim_3b/2))}
-.include trim_drivers.spice
+.include $ROOT/benches/trim_drivers.spice
 
 * macro and output loads
 Xdut code7 code6 code5 code4 code3 code2 code1 code0 clk rst_n

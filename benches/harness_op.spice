@@ -8,7 +8,7 @@ Iref avdd iref 125u
 * clock held low, so every latch is open
 Vclk clk_src 0 0
 Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
-.include trim_drivers.spice
+.include $ROOT/benches/trim_drivers.spice
 
 Xdut sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
 + sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 clk

@@ -1,6 +1,6 @@
 * FlexCode power, codes alternating 0 and 255 at 100 MS/s
-.include ../spice/flexcode.spice
-.include harness.spice
+.include $ROOT/spice/flexcode.spice
+.include $ROOT/benches/harness.spice
 
 * every code bit toggles each cycle, set half a cycle ahead of the sampling edge
 Vcode7 code7_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)

@@ -1,6 +1,6 @@
 * FlexCode full-scale step, 0 to 255 and back, 40 ns each
-.include ../spice/flexcode.spice
-.include harness.spice
+.include $ROOT/spice/flexcode.spice
+.include $ROOT/benches/harness.spice
 
 * every code bit moves together: code 255 is sampled at 50 ns, code 0 again at 90 ns
 Vcode7 code7_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)

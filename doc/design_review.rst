@@ -60,7 +60,9 @@ A row stays open until the test or run that covers it is in the project.
      - high
      - The trim, current and agreement benches solve one operating point per code, with clk held low
        and the selects held through the kit buffers, in one ngspice session a sample.
-     - The trim and current benches, whose times are recorded in each closing note.
+     - The trim and current benches, whose times are recorded in each closing note. Open: one trim
+       sample took about 350 s of CPU in the first cut against 150 s, so the row stays in the
+       pending list.
    * - R7
      - At code 255 v(outp) - v(outn) is -199 mV while the current is +3.984 mA, and one code moves
        each output by 0.78 mV, not 1.5625 mV.
@@ -73,4 +75,6 @@ A row stays open until the test or run that covers it is in the project.
        delay counts, and at ss_cold 2.2 ns of delay alone gives 4.0 pV.s.
      - medium
      - The clock-to-switch delay is budgeted at 0.6 ns at ss_cold (1.3 pV.s), within 6 pV.s in all.
-     - glitch_impulse at ss_cold, and step.delay_ns.
+     - glitch_impulse at ss_cold (4.77 pV.s in the first cut) and step.delay_ns (0.85 ns). Open: the
+       switch_tran bench gives 0.74 ns from clock to switch at ss_cold against the 0.6 ns budget, and
+       64 ps of driver skew against 20 ps.

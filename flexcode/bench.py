@@ -40,6 +40,9 @@ def project_text(path, folder):
     lines = []
     for line in path.read_text().splitlines():
         match = re.match(r"""\s*\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match and match[1].startswith("$ROOT/"):
+            lines.append(project_text(ROOT / match[1][len("$ROOT/"):], folder))
+            continue
         if match and not match[1].startswith("/"):
             lines.append(project_text(path.parent / match[1], folder))
             continue

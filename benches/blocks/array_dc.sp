@@ -1,0 +1,167 @@
+FlexCode bias, source array and trim DACs with the half nodes held
+
+.include $ROOT/spice/source_array.spice
+
+Vavdd avdd 0 {vdd}
+Vbit_on bit_on 0 {vdd}
+Iref avdd iref 125u
+
+* Every half node and trim output sits on one level through its own 0 V sense source.
+* 0.8 V is the switch pair's common node at ss_cold, and the dc sweep below moves it.
+Vhalf half 0 0.8
+Vs_h1a half h1a 0
+Vs_h1b half h1b 0
+Vs_h2a half h2a 0
+Vs_h2b half h2b 0
+Vs_h3a half h3a 0
+Vs_h3b half h3b 0
+Vs_h4a half h4a 0
+Vs_h4b half h4b 0
+Vs_h5a half h5a 0
+Vs_h5b half h5b 0
+Vs_h6a half h6a 0
+Vs_h6b half h6b 0
+Vs_h7a half h7a 0
+Vs_h7b half h7b 0
+Vs_h8a half h8a 0
+Vs_h8b half h8b 0
+
+Xbias iref vb vcas avdd 0 bias
+Xarray vb vcas h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b 0 source_array
+
+* trim DACs at code 16
+Xtrim_1a bit_on 0 0 0 0 vb vcas h1a avdd 0 trim_dac
+Xtrim_1b bit_on 0 0 0 0 vb vcas h1b avdd 0 trim_dac
+Xtrim_2a bit_on 0 0 0 0 vb vcas h2a avdd 0 trim_dac
+Xtrim_2b bit_on 0 0 0 0 vb vcas h2b avdd 0 trim_dac
+Xtrim_3a bit_on 0 0 0 0 vb vcas h3a avdd 0 trim_dac
+Xtrim_3b bit_on 0 0 0 0 vb vcas h3b avdd 0 trim_dac
+
+* Loose trim DACs, one bit each and codes 0, 15 and 31. The output is held, so the bits add
+* exactly and every step follows from the single-bit currents.
+Xdac_bit0 0 0 0 0 bit_on vb vcas out_bit0 avdd 0 trim_dac
+Vs_bit0 half out_bit0 0
+Xdac_bit1 0 0 0 bit_on 0 vb vcas out_bit1 avdd 0 trim_dac
+Vs_bit1 half out_bit1 0
+Xdac_bit2 0 0 bit_on 0 0 vb vcas out_bit2 avdd 0 trim_dac
+Vs_bit2 half out_bit2 0
+Xdac_bit3 0 bit_on 0 0 0 vb vcas out_bit3 avdd 0 trim_dac
+Vs_bit3 half out_bit3 0
+Xdac_bit4 bit_on 0 0 0 0 vb vcas out_bit4 avdd 0 trim_dac
+Vs_bit4 half out_bit4 0
+Xdac_code0 0 0 0 0 0 vb vcas out_code0 avdd 0 trim_dac
+Vs_code0 half out_code0 0
+Xdac_code15 0 bit_on bit_on bit_on bit_on vb vcas out_code15 avdd 0 trim_dac
+Vs_code15 half out_code15 0
+Xdac_code31 bit_on bit_on bit_on bit_on bit_on vb vcas out_code31 avdd 0 trim_dac
+Vs_code31 half out_code31 0
+
+.control
+op
+
+* half currents, array total and bias
+let h1a_ua = i(vs_h1a) * 1e6
+let h1b_ua = i(vs_h1b) * 1e6
+let h2a_ua = i(vs_h2a) * 1e6
+let h2b_ua = i(vs_h2b) * 1e6
+let h3a_ua = i(vs_h3a) * 1e6
+let h3b_ua = i(vs_h3b) * 1e6
+let h4a_ua = i(vs_h4a) * 1e6
+let h4b_ua = i(vs_h4b) * 1e6
+let h5a_ua = i(vs_h5a) * 1e6
+let h5b_ua = i(vs_h5b) * 1e6
+let h6a_ua = i(vs_h6a) * 1e6
+let h6b_ua = i(vs_h6b) * 1e6
+let h7a_ua = i(vs_h7a) * 1e6
+let h7b_ua = i(vs_h7b) * 1e6
+let h8a_ua = i(vs_h8a) * 1e6
+let h8b_ua = i(vs_h8b) * 1e6
+print h1a_ua h1b_ua h2a_ua h2b_ua h3a_ua h3b_ua h4a_ua h4b_ua
+print h5a_ua h5b_ua h6a_ua h6b_ua h7a_ua h7b_ua h8a_ua h8b_ua
+let array_ma = (i(vs_h1a) + i(vs_h1b) + i(vs_h2a) + i(vs_h2b) + i(vs_h3a) + i(vs_h3b) + i(vs_h4a) + i(vs_h4b) + i(vs_h5a) + i(vs_h5b) + i(vs_h6a) + i(vs_h6b) + i(vs_h7a) + i(vs_h7b) + i(vs_h8a) + i(vs_h8b)) * 1e3
+let unit_error_pct = (i(vs_h7a) / 15.625e-6 - 1) * 100
+let vb_v = v(vb)
+let vcas_v = v(vcas)
+let bias_ua = i(vavdd) * -1e6
+print array_ma unit_error_pct vb_v vcas_v bias_ua
+
+* saturation margins of the single unit in half 7a and the half source in 8a
+let source_vds = v(xarray.xh7a.src)
+let source_margin_v = source_vds - @m.xarray.xh7a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_margin_v = v(h7a) - source_vds - @m.xarray.xh7a.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let source_vdsat_v = @m.xarray.xh7a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_vdsat_v = @m.xarray.xh7a.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let half_source_margin_v = v(xarray.xh8a.src) - @m.xarray.xh8a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let reference_vds = v(xbias.src)
+print source_vds source_vdsat_v source_margin_v cascode_vdsat_v cascode_margin_v half_source_margin_v reference_vds
+
+* trim DAC in LSB of 4u/31
+let lsb = 4 * 15.625e-6 / 31
+let trim_bit0_ua = i(vs_bit0) * 1e6
+let trim_bit1_ua = i(vs_bit1) * 1e6
+let trim_bit2_ua = i(vs_bit2) * 1e6
+let trim_bit3_ua = i(vs_bit3) * 1e6
+let trim_bit4_ua = i(vs_bit4) * 1e6
+let trim_code0_ua = i(vs_code0) * 1e6
+let trim_code15_ua = i(vs_code15) * 1e6
+let trim_code31_ua = i(vs_code31) * 1e6
+let trim_code16_ua = trim_bit4_ua
+print trim_code0_ua trim_code15_ua trim_code16_ua trim_code31_ua
+print trim_bit0_ua trim_bit1_ua trim_bit2_ua trim_bit3_ua trim_bit4_ua
+let leak = i(vs_code0)
+let b0 = i(vs_bit0) - leak
+let b1 = i(vs_bit1) - leak
+let b2 = i(vs_bit2) - leak
+let b3 = i(vs_bit3) - leak
+let b4 = i(vs_bit4) - leak
+* a step from 2^k - 1 to 2^k turns bit k on and every lower bit off
+let step_min = b0
+if b1 - b0 < step_min
+  let step_min = b1 - b0
+end
+if b2 - b1 - b0 < step_min
+  let step_min = b2 - b1 - b0
+end
+if b3 - b2 - b1 - b0 < step_min
+  let step_min = b3 - b2 - b1 - b0
+end
+if b4 - b3 - b2 - b1 - b0 < step_min
+  let step_min = b4 - b3 - b2 - b1 - b0
+end
+let step_max = b0
+if b1 - b0 > step_max
+  let step_max = b1 - b0
+end
+if b2 - b1 - b0 > step_max
+  let step_max = b2 - b1 - b0
+end
+if b3 - b2 - b1 - b0 > step_max
+  let step_max = b3 - b2 - b1 - b0
+end
+if b4 - b3 - b2 - b1 - b0 > step_max
+  let step_max = b4 - b3 - b2 - b1 - b0
+end
+let trim_step_min_lsb = step_min / lsb
+let trim_step_max_lsb = step_max / lsb
+let trim_range_u = (i(vs_code31) - leak) / 15.625e-6
+let trim_code16_error_lsb = (i(vs_bit4) - 2 * 15.625e-6) / lsb
+let trim_code15_error_lsb = (i(vs_code15) - 2 * 15.625e-6) / lsb
+print trim_step_min_lsb trim_step_max_lsb trim_range_u trim_code15_error_lsb trim_code16_error_lsb
+
+* array current against the half-node level
+dc vhalf 0.4 1.2 0.05
+let total = (i(vs_h1a) + i(vs_h1b) + i(vs_h2a) + i(vs_h2b) + i(vs_h3a) + i(vs_h3b) + i(vs_h4a) + i(vs_h4b) + i(vs_h5a) + i(vs_h5b) + i(vs_h6a) + i(vs_h6b) + i(vs_h7a) + i(vs_h7b) + i(vs_h8a) + i(vs_h8b)) * 1e3
+let unit = i(vs_h7a) * 1e6
+meas dc array_ma_0v5 find total at=0.5
+meas dc array_ma_0v6 find total at=0.6
+meas dc array_ma_0v7 find total at=0.7
+meas dc array_ma_0v8 find total at=0.8
+meas dc array_ma_1v0 find total at=1.0
+meas dc array_ma_1v2 find total at=1.2
+meas dc unit_ua_0v5 find unit at=0.5
+meas dc unit_ua_1v2 find unit at=1.2
+let array_sensitivity_pct_per_v = (array_ma_1v2 - array_ma_0v6) / array_ma_0v8 / 0.6 * 100
+print array_sensitivity_pct_per_v
+.endc
+
+.end

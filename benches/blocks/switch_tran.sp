@@ -1,0 +1,194 @@
+FlexCode switch drivers and pairs, clock to crossing, skew, hold and power
+
+Vdvdd dvdd 0 {vdd}
+Vavdd avdd 0 {vdd}
+Vbench bench 0 {vdd}
+
+* clock, rising at 5 ns and every 10 ns, falling at 10, 20, 30 ns ...
+Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Xbuf_clk clk 0 0 dvdd dvdd clk_drv sky130_fd_sc_hd__clkbuf_8
+Cwire_clk clk_drv 0 40f
+
+* Selects change 1 ns after a rising edge. Halves 1a, 2a and 8a go high at 16 ns and low
+* at 36 ns, and from 56 ns every select toggles each cycle for the power reading.
+* Half 1b gets a pulse 0.7 ns after the rising edge at 25 ns that must not pass the latch.
+Vsel_1a sel_1a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_1b sel_1b 0 pwl(0 0 25.75n 0 25.85n {vdd} 27.75n {vdd} 27.85n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_2a sel_2a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_2b sel_2b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_3a sel_3a 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vsel_3b sel_3b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_4a sel_4a 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vsel_4b sel_4b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_5a sel_5a 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vsel_5b sel_5b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_6a sel_6a 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vsel_6b sel_6b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_7a sel_7a 0 pwl(0 {vdd} 56n {vdd} 56.1n 0 66n 0 66.1n {vdd} 76n {vdd} 76.1n 0 86n 0 86.1n {vdd} 96n {vdd} 96.1n 0)
+Vsel_7b sel_7b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_8a sel_8a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+Vsel_8b sel_8b 0 pwl(0 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
+
+* select buffers on their own supply, outside the power reading
+Xbuf_1a sel_1a 0 0 bench bench d1a sky130_fd_sc_hd__buf_2
+Xbuf_1b sel_1b 0 0 bench bench d1b sky130_fd_sc_hd__buf_2
+Xbuf_2a sel_2a 0 0 bench bench d2a sky130_fd_sc_hd__buf_2
+Xbuf_2b sel_2b 0 0 bench bench d2b sky130_fd_sc_hd__buf_2
+Xbuf_3a sel_3a 0 0 bench bench d3a sky130_fd_sc_hd__buf_2
+Xbuf_3b sel_3b 0 0 bench bench d3b sky130_fd_sc_hd__buf_2
+Xbuf_4a sel_4a 0 0 bench bench d4a sky130_fd_sc_hd__buf_2
+Xbuf_4b sel_4b 0 0 bench bench d4b sky130_fd_sc_hd__buf_2
+Xbuf_5a sel_5a 0 0 bench bench d5a sky130_fd_sc_hd__buf_2
+Xbuf_5b sel_5b 0 0 bench bench d5b sky130_fd_sc_hd__buf_2
+Xbuf_6a sel_6a 0 0 bench bench d6a sky130_fd_sc_hd__buf_2
+Xbuf_6b sel_6b 0 0 bench bench d6b sky130_fd_sc_hd__buf_2
+Xbuf_7a sel_7a 0 0 bench bench d7a sky130_fd_sc_hd__buf_2
+Xbuf_7b sel_7b 0 0 bench bench d7b sky130_fd_sc_hd__buf_2
+Xbuf_8a sel_8a 0 0 bench bench d8a sky130_fd_sc_hd__buf_2
+Xbuf_8b sel_8b 0 0 bench bench d8b sky130_fd_sc_hd__buf_2
+
+* drivers and pairs
+Xdrv_1a d1a clk_drv gp1a gn1a dvdd 0 switch_driver_large
+Xdrv_1b d1b clk_drv gp1b gn1b dvdd 0 switch_driver_large
+Xdrv_2a d2a clk_drv gp2a gn2a dvdd 0 switch_driver_small
+Xdrv_2b d2b clk_drv gp2b gn2b dvdd 0 switch_driver_small
+Xdrv_3a d3a clk_drv gp3a gn3a dvdd 0 switch_driver_small
+Xdrv_3b d3b clk_drv gp3b gn3b dvdd 0 switch_driver_small
+Xdrv_4a d4a clk_drv gp4a gn4a dvdd 0 switch_driver_small
+Xdrv_4b d4b clk_drv gp4b gn4b dvdd 0 switch_driver_small
+Xdrv_5a d5a clk_drv gp5a gn5a dvdd 0 switch_driver_small
+Xdrv_5b d5b clk_drv gp5b gn5b dvdd 0 switch_driver_small
+Xdrv_6a d6a clk_drv gp6a gn6a dvdd 0 switch_driver_small
+Xdrv_6b d6b clk_drv gp6b gn6b dvdd 0 switch_driver_small
+Xdrv_7a d7a clk_drv gp7a gn7a dvdd 0 switch_driver_small
+Xdrv_7b d7b clk_drv gp7b gn7b dvdd 0 switch_driver_small
+Xdrv_8a d8a clk_drv gp8a gn8a dvdd 0 switch_driver_small
+Xdrv_8b d8b clk_drv gp8b gn8b dvdd 0 switch_driver_small
+Xsw_1a gp1a gn1a h1a outp outn 0 switch_pair_1
+Xsw_1b gp1b gn1b h1b outp outn 0 switch_pair_1
+Xsw_2a gp2a gn2a h2a outp outn 0 switch_pair_2
+Xsw_2b gp2b gn2b h2b outp outn 0 switch_pair_2
+Xsw_3a gp3a gn3a h3a outp outn 0 switch_pair_3
+Xsw_3b gp3b gn3b h3b outp outn 0 switch_pair_3
+Xsw_4a gp4a gn4a h4a outp outn 0 switch_pair_4
+Xsw_4b gp4b gn4b h4b outp outn 0 switch_pair_4
+Xsw_5a gp5a gn5a h5a outp outn 0 switch_pair_5
+Xsw_5b gp5b gn5b h5b outp outn 0 switch_pair_5
+Xsw_6a gp6a gn6a h6a outp outn 0 switch_pair_6
+Xsw_6b gp6b gn6b h6b outp outn 0 switch_pair_6
+Xsw_7a gp7a gn7a h7a outp outn 0 switch_pair_7
+Xsw_7b gp7b gn7b h7b outp outn 0 switch_pair_7
+Xsw_8a gp8a gn8a h8a outp outn 0 switch_pair_8
+Xsw_8b gp8b gn8b h8b outp outn 0 switch_pair_8
+
+* half currents, stage 1 nodes with the array's drains, the rest with their wire
+Ihalf_1a h1a 0 1m
+Ihalf_1b h1b 0 1m
+Ihalf_2a h2a 0 500u
+Ihalf_2b h2b 0 500u
+Ihalf_3a h3a 0 250u
+Ihalf_3b h3b 0 250u
+Ihalf_4a h4a 0 125u
+Ihalf_4b h4b 0 125u
+Ihalf_5a h5a 0 62.5u
+Ihalf_5b h5b 0 62.5u
+Ihalf_6a h6a 0 31.25u
+Ihalf_6b h6b 0 31.25u
+Ihalf_7a h7a 0 15.625u
+Ihalf_7b h7b 0 15.625u
+Ihalf_8a h8a 0 7.8125u
+Ihalf_8b h8b 0 7.8125u
+Ch_1a h1a 0 200f
+Ch_1b h1b 0 200f
+Ch_2a h2a 0 40f
+Ch_2b h2b 0 40f
+Ch_3a h3a 0 30f
+Ch_3b h3b 0 30f
+Ch_4a h4a 0 20f
+Ch_4b h4b 0 20f
+Ch_5a h5a 0 20f
+Ch_5b h5b 0 20f
+Ch_6a h6a 0 20f
+Ch_6b h6b 0 20f
+Ch_7a h7a 0 20f
+Ch_7b h7b 0 20f
+Ch_8a h8a 0 20f
+Ch_8b h8b 0 20f
+Cwire_gp1a gp1a 0 10f
+Cwire_gn1a gn1a 0 10f
+Cwire_gp1b gp1b 0 10f
+Cwire_gn1b gn1b 0 10f
+
+* loads, 2 pF of bench and 0.25 pF of wire on each output
+Rload_p avdd outp 50
+Rload_n avdd outn 50
+Cload_p outp 0 2.25p
+Cload_n outn 0 2.25p
+
+.tran 50p 100n
+.save v(clk) v(clk_drv) v(xdrv_1a.clkb) i(vdvdd) v(h1a) v(gp1b) v(gn1b)
+.save v(gp1a) v(gn1a) v(gp2a) v(gn2a) v(gp8a) v(gn8a)
+
+* falling clk at the clkbuf input, the edge that moves the switches
+.meas tran t_up when v(clk)={0.5*vdd} fall=2
+.meas tran t_down when v(clk)={0.5*vdd} fall=4
+
+* clock to gate crossing, select rising then falling
+.meas tran x1a_up when v(gp1a)=v(gn1a) td=20n cross=1
+.meas tran x1a_down when v(gp1a)=v(gn1a) td=40n cross=1
+.meas tran v1a_up find v(gp1a) when v(gp1a)=v(gn1a) td=20n cross=1
+.meas tran v1a_down find v(gp1a) when v(gp1a)=v(gn1a) td=40n cross=1
+.meas tran delay_1a_up_ns param='(x1a_up - t_up)*1e9'
+.meas tran delay_1a_down_ns param='(x1a_down - t_down)*1e9'
+.meas tran x2a_up when v(gp2a)=v(gn2a) td=20n cross=1
+.meas tran x2a_down when v(gp2a)=v(gn2a) td=40n cross=1
+.meas tran v2a_up find v(gp2a) when v(gp2a)=v(gn2a) td=20n cross=1
+.meas tran v2a_down find v(gp2a) when v(gp2a)=v(gn2a) td=40n cross=1
+.meas tran delay_2a_up_ns param='(x2a_up - t_up)*1e9'
+.meas tran delay_2a_down_ns param='(x2a_down - t_down)*1e9'
+.meas tran x8a_up when v(gp8a)=v(gn8a) td=20n cross=1
+.meas tran x8a_down when v(gp8a)=v(gn8a) td=40n cross=1
+.meas tran v8a_up find v(gp8a) when v(gp8a)=v(gn8a) td=20n cross=1
+.meas tran v8a_down find v(gp8a) when v(gp8a)=v(gn8a) td=40n cross=1
+.meas tran delay_8a_up_ns param='(x8a_up - t_up)*1e9'
+.meas tran delay_8a_down_ns param='(x8a_down - t_down)*1e9'
+.meas tran t_drv when v(clk_drv)={0.5*vdd} fall=2
+.meas tran clkbuf_ns param='(t_drv - t_up)*1e9'
+.meas tran delay_max_ns param='max(max(max(delay_1a_up_ns, delay_1a_down_ns), max(delay_2a_up_ns, delay_2a_down_ns)),
++ max(delay_8a_up_ns, delay_8a_down_ns))'
+
+* skew of the large driver against the small ones, and of the small ones between themselves
+.meas tran skew_up_ps param='(max(max(x1a_up, x2a_up), x8a_up) - min(min(x1a_up, x2a_up), x8a_up))*1e12'
+.meas tran skew_down_ps param='(max(max(x1a_down, x2a_down), x8a_down) - min(min(x1a_down, x2a_down), x8a_down))*1e12'
+.meas tran skew_ps param='max(skew_up_ps, skew_down_ps)'
+
+* gate crossing as a fraction of the supply
+.meas tran cross_min_frac param='min(min(min(v1a_up, v1a_down), min(v2a_up, v2a_down)), min(v8a_up, v8a_down))/vdd'
+.meas tran cross_1a_frac param='min(v1a_up, v1a_down)/vdd'
+
+* common node of half 1a, settled and through both crossings
+.meas tran h1a_settled_v avg v(h1a) from=18n to=19.9n
+.meas tran h1a_min_up_v min v(h1a) from=20n to=23n
+.meas tran h1a_min_down_v min v(h1a) from=40n to=43n
+.meas tran h1a_min_v param='min(h1a_min_up_v, h1a_min_down_v)'
+.meas tran h1a_dip_v param='h1a_settled_v - h1a_min_v'
+
+* Hold: the selects that changed at 16 and 36 ns must not show before 20 and 40 ns, and
+* the pulse on 1b must not pass at all. The latch closes when clkb of the driver falls.
+.meas tran gp1a_before_up find v(gp1a) at=19.95n
+.meas tran gp1a_before_down find v(gp1a) at=39.95n
+.meas tran gp1b_peak max v(gp1b) from=25n to=30n
+.meas tran gn1b_dip min v(gn1b) from=25n to=30n
+.meas tran latch_holds param='(gp1a_before_up < 0.1*vdd) * (gp1a_before_down > 0.9*vdd)
++ * (gp1b_peak < 0.1*vdd) * (gn1b_dip > 0.9*vdd)'
+.meas tran t_close_clk when v(clk)={0.5*vdd} rise=3
+.meas tran t_close_clkb when v(xdrv_1a.clkb)={0.5*vdd} fall=3
+.meas tran close_ns param='(t_close_clkb - t_close_clk)*1e9'
+
+* driver and clock supply, clock alone and with all sixteen selects toggling each cycle
+.meas tran idd_idle avg i(vdvdd) from=0.1n to=15.1n
+.meas tran idd_busy avg i(vdvdd) from=58n to=98n
+.meas tran power_idle_mw param='-idd_idle*vdd*1e3'
+.meas tran power_mw param='-idd_busy*vdd*1e3'
+
+.end
