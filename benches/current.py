@@ -4,7 +4,7 @@ from flexcode import bench, ngspice
 
 run = bench.Run()
 macro = bench.Macro(run, ngspice.Session())
-errors, trims = macro.tester_trim()
+codes, first, measured = macro.tester_trim()
 macro.set_conditions(run.vdd, run.temp)
-print(" ".join(f"trim_{name}={code}" for name, code in trims.items()))
+print(" ".join(f"trim_{name}={code}" for name, code in codes.items()))
 print(f"array_ma = {macro.array_current() * 1e3:.5f}")

@@ -8,7 +8,7 @@ CODES = list(range(0, 256, 5))
 
 run = bench.Run()
 macro = bench.Macro(run, ngspice.Session())
-errors, trims = macro.tester_trim()
+trims, first, measured = macro.tester_trim()
 time, v_d, edges = bench.run_clocked(run, CODES, trims, "ramp")
 values = measure.readings(time, v_d, edges)
 error = measure.tracking_error(CODES, values)

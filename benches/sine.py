@@ -9,7 +9,7 @@ CODES = [int(round(127.5 + 127.5 * np.sin(2 * np.pi * CYCLES * n / SAMPLES))) fo
 
 run = bench.Run()
 macro = bench.Macro(run, ngspice.Session())
-errors, trims = macro.tester_trim()
+trims, first, measured = macro.tester_trim()
 time, v_d, edges = bench.run_clocked(run, CODES, trims, "sine")
 values = measure.readings(time, v_d, edges)
 

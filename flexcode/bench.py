@@ -154,11 +154,29 @@ def glitch_codes():
 
 # operating points
 
-def select_sources():
-    """Select bits as a function of v(code), read from the coding reference, so a DC sweep of vcode plays every code.
+# Each code is one backward-Euler step of HOLD from the previous code's solution. HOLD is some
+# 100,000 time constants of the slowest node, so each step is the operating point, and a step costs
+# about 25 Newton iterations against 40 for a point of ngspice's dc sweep, which starts cold.
+HOLD = 1e-3
+STATIC_OPTIONS = ".options method=gear maxord=1 trtol=1e6 noinit"
+AGREEMENT_VOLTS = 0.01 * measure.LSB_VOLTS
 
-    Between codes the level may be anything; only the integer points are read."""
-    lines = []
+
+def sequence():
+    """Codes in the order that a sweep can play them: the tester's codes, then 0 to 255."""
+    return list(trim.tester_codes()) + list(range(256))
+
+
+def select_sources():
+    """Select bits as a function of v(code), read from the coding reference.
+
+    v(code) follows v(index), the position in sequence(), which moves by one each HOLD of a transient
+    from the position held on vstart. Between integer points the level may be anything."""
+    order = sequence()
+    table = ", ".join(f"{index - 0.4:g},{code}, {index + 0.4:g},{code}" for index, code in enumerate(order))
+    lines = ["Vstart start 0 0",
+             f"Bindex index 0 V = v(start) + floor(time / {HOLD:g} + 0.5)",
+             f"Bcode code 0 V = pwl(v(index), {table})"]
     for index in range(16):
         side, stage = ("a", "b")[index // 8], index % 8 + 1
         points = []
@@ -192,7 +210,7 @@ def op_deck(run):
         project_text(ROOT / "benches/harness_op.spice", run.folder),
         select_sources(),
         trim_sources(),
-        "Vcode code 0 0",
+        STATIC_OPTIONS,
         ".end",
     ])
 
@@ -210,6 +228,8 @@ class Macro:
         session.load(deck)
         session.command("save outp outn " + " ".join(self.LOADS))
         self.trims = dict.fromkeys(trim.TRIMMED, trim.TRIM_MID)
+        self.order = sequence()
+        self.tester = len(trim.tester_codes())
 
     def set_conditions(self, vdd, temp):
         self.session.command(f"option temp={temp:g}")
@@ -222,33 +242,56 @@ class Macro:
                 self.session.command(f"alter vtrim_{name}{bit} dc={(codes[name] >> bit) & 1}")
         self.trims = dict(codes)
 
+    def sweep(self, first, count):
+        """v_d at positions first to first + count - 1 of the sequence, one transient step each."""
+        if count < 2:
+            raise ValueError("a sweep plays two codes or more; use point() for one")
+        self.session.command(f"alter vstart dc={first}")
+        self.session.command(f"tran {HOLD:g} {(count - 1) * HOLD:g} 0 {HOLD:g}")
+        time = self.session.vector("time")
+        v_d = measure.differential(self.session.vector("outp"), self.session.vector("outn"))
+        position = np.floor(time / HOLD + 0.5).astype(int)
+        if position[-1] != count - 1 or set(position) != set(range(count)):
+            raise SystemExit(f"the sweep from position {first} did not step through {count} codes")
+        # the last point of each position is the one after its own step
+        last = np.flatnonzero(np.diff(position, append=count))
+        return dict(zip((self.order[first + step] for step in position[last]), v_d[last]))
+
     def levels(self, codes):
-        """v_d at each code, from DC sweeps over runs of consecutive codes."""
+        """v_d at each code: the tester's codes in one sweep, any other set from the 0 to 255 sweep."""
         codes = sorted(set(codes))
-        found = {}
-        start = 0
-        while start < len(codes):
-            end = start
-            while end + 1 < len(codes) and codes[end + 1] == codes[end] + 1:
-                end += 1
-            self.session.command(f"dc vcode {codes[start]} {codes[end]} 1")
-            outp, outn = self.session.vector("outp"), self.session.vector("outn")
-            if outp.size != end - start + 1:
-                raise SystemExit(f"the sweep from {codes[start]} to {codes[end]} gave {outp.size} points")
-            found.update(zip(codes[start:end + 1], measure.differential(outp, outn)))
-            start = end + 1
-        return found
+        if tuple(codes) == trim.tester_codes():
+            return self.sweep(0, self.tester)
+        found = self.sweep(self.tester + codes[0], codes[-1] - codes[0] + 1)
+        return {code: found[code] for code in codes}
+
+    def point(self, code):
+        """v_d at one code from a cold operating point, the check on the swept levels."""
+        self.session.command(f"alter vstart dc={self.tester + code}")
+        self.session.command("op")
+        return measure.differential(self.session.vector("outp"), self.session.vector("outn"))[0]
+
+    def check(self, found, code=255):
+        """Stop when a cold operating point and the swept level at one code disagree by 0.01 LSB or more."""
+        cold = self.point(code)
+        if abs(cold - found[code]) >= AGREEMENT_VOLTS:
+            raise SystemExit(f"code {code}: the sweep gave {found[code]:.7f} V and an operating point {cold:.7f} V")
+        return cold - found[code]
 
     def array_current(self, code=128):
         """Current of the whole array, through the eight load resistors, at one code."""
-        self.session.command(f"dc vcode {code} {code} 1")
+        self.point(code)
         return sum(abs(self.session.vector(name)[0]) for name in self.LOADS)
 
     def tester_trim(self):
-        """The tester's routine: measure the isolating codes at 27 C and 1.8 V, solve, write the trim codes."""
+        """The tester's routine at 27 C and 1.8 V. Returns the written codes, the first pass's errors and
+        every error measured."""
         self.set_conditions(trim.TESTER_VDD, trim.TESTER_TEMP)
-        self.set_trims(dict.fromkeys(trim.TRIMMED, trim.TRIM_MID))
-        errors = trim.solve(self.levels(trim.tester_codes()))
-        codes = trim.trim_codes(errors)
+
+        def measure_at(codes):
+            self.set_trims(codes)
+            return self.levels(trim.tester_codes())
+
+        codes, first, measured = trim.tester_routine(measure_at)
         self.set_trims(codes)
-        return errors, codes
+        return codes, first, measured

@@ -72,3 +72,94 @@ def test_missing_level_fails():
     del levels[255]
     with pytest.raises(ValueError, match="no level"):
         trim.solve(levels)
+
+
+# a synthetic macro whose trim DACs have unequal steps
+
+def dac_currents(steps):
+    """Trim DAC current at codes 0 to 31, in u, with the given 31 steps and exactly 2u at mid code."""
+    current = np.concatenate(([0.0], np.cumsum(steps)))
+    return current - current[trim.TRIM_MID] + 2.0
+
+
+def synthetic_measure(mismatch, steps, log=None):
+    """measure() for tester_routine: the trimmed halves carry (nominal - 2 + mismatch) u plus their DAC."""
+    dac = dac_currents(steps)
+
+    def measure(codes):
+        if log is not None:
+            log.append(dict(codes))
+        currents = nominal()
+        for name in trim.TRIMMED:
+            currents[name] += (mismatch[name] - 2 + dac[codes[name]]) * UNIT
+        levels = levels_of(currents)
+        return {code: levels[code] for code in trim.tester_codes()}
+    return measure
+
+
+MISMATCH = {"1a": 0.71, "1b": -0.64, "2a": 0.23, "2b": -0.31, "3a": 0.05, "3b": -0.12}
+NOMINAL_STEPS = np.full(31, trim.TRIM_STEP_UNITS)
+
+
+def best_code(mismatch, steps):
+    dac = dac_currents(steps)
+    return int(np.argmin(np.abs(mismatch - 2 + dac)))
+
+
+@pytest.mark.parametrize("scale", [np.full(31, 1.5), np.full(31, 1 / 1.5), np.where(np.arange(31) % 2, 1.5, 1.0),
+                                   np.where(np.arange(31) % 2, 1.0, 1.5), np.where(np.arange(31) == 15, 1.5, 1.0)],
+                         ids=["all_large", "all_small", "odd_large", "even_large", "carry_large"])
+def test_routine_lands_within_one_step_when_steps_are_unequal(scale):
+    steps = NOMINAL_STEPS * scale
+    codes, first, measured = trim.tester_routine(synthetic_measure(MISMATCH, steps))
+    dac = dac_currents(steps)
+    for name in trim.TRIMMED:
+        left = abs(MISMATCH[name] - 2 + dac[codes[name]])
+        local = max(steps[max(codes[name] - 1, 0)], steps[min(codes[name], 30)])
+        assert left <= local / 2 + 1e-12
+        assert codes[name] == best_code(MISMATCH[name], steps)
+        assert measured[name][codes[name]] == pytest.approx(MISMATCH[name] - 2 + dac[codes[name]], abs=1e-9)
+
+
+def test_first_pass_alone_misses_when_steps_are_large():
+    steps = NOMINAL_STEPS * 1.5
+    first = trim.trim_codes(trim.solve(synthetic_measure(MISMATCH, steps)(dict.fromkeys(trim.TRIMMED, 16))))
+    assert first["1a"] != best_code(MISMATCH["1a"], steps)
+
+
+def test_routine_measures_each_half_on_both_sides_of_its_code():
+    log = []
+    codes, first, measured = trim.tester_routine(synthetic_measure(MISMATCH, NOMINAL_STEPS, log))
+    assert log[0] == dict.fromkeys(trim.TRIMMED, 16)
+    for name in trim.TRIMMED:
+        assert {codes[name] - 1, codes[name], codes[name] + 1} <= set(measured[name])
+    assert len(log) <= 1 + 3 * trim.REFINE_PASSES
+
+
+def test_refine_reads_the_local_step_in_both_orders():
+    assert trim.refine({10: -0.3, 11: -0.1}) == 12
+    assert trim.refine({11: -0.1, 10: -0.3}) == 12
+    assert trim.refine({12: 0.25, 13: 0.5}) == 11
+    assert trim.refine({20: 0.4, 19: 0.2, 18: 0.0}) == 18
+
+
+def test_refine_needs_two_codes():
+    with pytest.raises(ValueError, match="two codes"):
+        trim.refine({16: 0.1})
+
+
+def test_untrimmed_levels_are_derived_exactly():
+    currents = nominal()
+    errors = {"1a": 0.4, "1b": -0.7, "2a": 0.2, "2b": 0.0, "3a": -0.3, "3b": 0.1}
+    written = {"1a": -0.35, "1b": 0.75, "2a": -0.125, "2b": 0.0, "3a": 0.25, "3b": -0.125}
+    mid, trimmed = dict(currents), dict(currents)
+    for name in trim.TRIMMED:
+        mid[name] += errors[name] * UNIT
+        trimmed[name] += (errors[name] + written[name]) * UNIT
+    levels_mid, levels_trimmed = levels_of(mid), levels_of(trimmed)
+    steps_mid, _ = trim.half_steps(levels_mid)
+    steps_trimmed, _ = trim.half_steps(levels_trimmed)
+    derived = trim.untrimmed_levels(levels_trimmed, steps_trimmed, steps_mid)
+    assert derived == pytest.approx([levels_mid[code] for code in range(256)], abs=1e-12)
+    swapped = trim.untrimmed_levels(levels_trimmed, steps_mid, steps_trimmed)
+    assert np.max(np.abs(swapped - [levels_mid[code] for code in range(256)])) > 1e-4
