@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists coder sim test check clean
 
-all: netlists coder
+all: netlists coder layout
 
 netlists: $(NETLISTS)
 
@@ -41,3 +41,20 @@ check: test
 
 clean:
 	rm -rf build
+
+# the drawn source array from its Magic script, the leaf netlists that its LVS reads, and the bias
+# and trim DAC that its bench feeds it from
+.PHONY: layout
+layout: build/layout/source_array.gds build/xschem/unit_source.spice build/xschem/half_source.spice \
+	build/layout/bias_trim.spice
+
+build/layout/source_array.gds: layout/source_array.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# xschem leaves the top cell's .subckt and .ends lines commented out
+build/layout/bias_trim.spice: build/xschem/bias.spice build/xschem/trim_dac.spice
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
