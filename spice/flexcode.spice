@@ -1,6 +1,5 @@
 * FlexCode macro: the analog core, and the whole macro with its coder
 
-.include source_array.spice
 .include coder.spice
 
 .subckt flexcode_core sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
@@ -88,11 +87,10 @@ Xload_n3 avdd outn vss sky130_fd_pr__res_high_po W=5.73 L=2.24
 Xload_n4 avdd outn vss sky130_fd_pr__res_high_po W=5.73 L=2.24
 
 * Estimated wire loads. The output buses run past all sixteen pairs, and the half buses from the
-* array edge to the pairs grow with the stage's switch width.
+* array edge to the pairs grow with the stage's switch width. The array's own wiring, vb and vcas
+* straps and drain tracks included, comes with its extracted netlist.
 Cwire_outp outp vss 250f
 Cwire_outn outn vss 250f
-Cwire_vb vb vss 150f
-Cwire_vcas vcas vss 150f
 Cwire_clk clk_drv vss 40f
 Cwire_h1a h1a vss 60f
 Cwire_h1b h1b vss 60f
