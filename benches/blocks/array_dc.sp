@@ -82,71 +82,87 @@ let array_ma = (i(vs_h1a) + i(vs_h1b) + i(vs_h2a) + i(vs_h2b) + i(vs_h3a) + i(vs
 let unit_error_pct = (i(vs_h7a) / 15.625e-6 - 1) * 100
 let vb_v = v(vb)
 let vcas_v = v(vcas)
+let iref_v = v(iref)
+* avdd feeds iref, the level-shift branch and the trim gate inverters
 let bias_ua = i(vavdd) * -1e6
-print array_ma unit_error_pct vb_v vcas_v bias_ua
+let bias_mw = bias_ua * v(avdd) * 1e-3
+print array_ma unit_error_pct vb_v vcas_v iref_v bias_ua bias_mw
 
-* saturation margins of the single unit in half 7a and the half source in 8a
-let source_vds = v(xarray.xh7a.src)
-let source_margin_v = source_vds - @m.xarray.xh7a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_margin_v = v(h7a) - source_vds - @m.xarray.xh7a.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let source_vdsat_v = @m.xarray.xh7a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_vdsat_v = @m.xarray.xh7a.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-let half_source_margin_v = v(xarray.xh8a.src) - @m.xarray.xh8a.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let reference_vds = v(xbias.src)
-print source_vds source_vdsat_v source_margin_v cascode_vdsat_v cascode_margin_v half_source_margin_v reference_vds
+* Saturation margins, vds - vdsat. The extracted array renumbers its devices, so its units are
+* read through exact copies on the same vb, vcas and drain level: the unit cells of the trim
+* DACs (bits 3 and 4) for the units and bit 2 for the half cells of stage 8. The bias reference
+* is eight more units, with their drains on vb.
+let unit_source_margin_v = 10
+foreach dev xtrim_1a.xms4a xtrim_1a.xms4b xtrim_1b.xms4a xtrim_1b.xms4b xtrim_2a.xms4a xtrim_2a.xms4b xtrim_2b.xms4a xtrim_2b.xms4b xtrim_3a.xms4a xtrim_3a.xms4b xtrim_3b.xms4a xtrim_3b.xms4b xdac_bit4.xms4a xdac_bit4.xms4b xdac_bit3.xms3
+  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin < unit_source_margin_v
+    let unit_source_margin_v = margin
+  end
+end
+let unit_cascode_margin_v = 10
+foreach dev xtrim_1a.xmc4a xtrim_1a.xmc4b xtrim_1b.xmc4a xtrim_1b.xmc4b xtrim_2a.xmc4a xtrim_2a.xmc4b xtrim_2b.xmc4a xtrim_2b.xmc4b xtrim_3a.xmc4a xtrim_3a.xmc4b xtrim_3b.xmc4a xtrim_3b.xmc4b xdac_bit4.xmc4a xdac_bit4.xmc4b xdac_bit3.xmc3
+  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin < unit_cascode_margin_v
+    let unit_cascode_margin_v = margin
+  end
+end
+let half_source_margin_v = @m.xdac_bit2.xms2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac_bit2.xms2.msky130_fd_pr__nfet_01v8[vdsat]
+let half_cascode_margin_v = @m.xdac_bit2.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac_bit2.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
+let reference_source_margin_v = 10
+foreach dev xbias.xms1 xbias.xms2 xbias.xms3 xbias.xms4 xbias.xms5 xbias.xms6 xbias.xms7 xbias.xms8
+  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin < reference_source_margin_v
+    let reference_source_margin_v = margin
+  end
+end
+let reference_cascode_margin_v = 10
+foreach dev xbias.xmc1 xbias.xmc2 xbias.xmc3 xbias.xmc4 xbias.xmc5 xbias.xmc6 xbias.xmc7 xbias.xmc8
+  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+  if margin < reference_cascode_margin_v
+    let reference_cascode_margin_v = margin
+  end
+end
+print unit_source_margin_v unit_cascode_margin_v half_source_margin_v half_cascode_margin_v
+print reference_source_margin_v reference_cascode_margin_v
+let source_margin_v = min(min(unit_source_margin_v, half_source_margin_v), reference_source_margin_v)
+let cascode_margin_v = min(min(unit_cascode_margin_v, half_cascode_margin_v), reference_cascode_margin_v)
+print source_margin_v cascode_margin_v
 
-* trim DAC in LSB of 4u/31
-let lsb = 4 * 15.625e-6 / 31
+* trim DAC in steps of u/8
+let step = 15.625e-6 / 8
+let trim_code0_ua = i(vs_code0) * 1e6
+let trim_code15_ua = i(vs_code15) * 1e6
+let trim_code16_ua = i(vs_bit4) * 1e6
+let trim_code31_ua = i(vs_code31) * 1e6
 let trim_bit0_ua = i(vs_bit0) * 1e6
 let trim_bit1_ua = i(vs_bit1) * 1e6
 let trim_bit2_ua = i(vs_bit2) * 1e6
 let trim_bit3_ua = i(vs_bit3) * 1e6
 let trim_bit4_ua = i(vs_bit4) * 1e6
-let trim_code0_ua = i(vs_code0) * 1e6
-let trim_code15_ua = i(vs_code15) * 1e6
-let trim_code31_ua = i(vs_code31) * 1e6
-let trim_code16_ua = trim_bit4_ua
 print trim_code0_ua trim_code15_ua trim_code16_ua trim_code31_ua
 print trim_bit0_ua trim_bit1_ua trim_bit2_ua trim_bit3_ua trim_bit4_ua
 let leak = i(vs_code0)
-let b0 = i(vs_bit0) - leak
-let b1 = i(vs_bit1) - leak
-let b2 = i(vs_bit2) - leak
-let b3 = i(vs_bit3) - leak
-let b4 = i(vs_bit4) - leak
-* a step from 2^k - 1 to 2^k turns bit k on and every lower bit off
-let step_min = b0
-if b1 - b0 < step_min
-  let step_min = b1 - b0
-end
-if b2 - b1 - b0 < step_min
-  let step_min = b2 - b1 - b0
-end
-if b3 - b2 - b1 - b0 < step_min
-  let step_min = b3 - b2 - b1 - b0
-end
-if b4 - b3 - b2 - b1 - b0 < step_min
-  let step_min = b4 - b3 - b2 - b1 - b0
-end
-let step_max = b0
-if b1 - b0 > step_max
-  let step_max = b1 - b0
-end
-if b2 - b1 - b0 > step_max
-  let step_max = b2 - b1 - b0
-end
-if b3 - b2 - b1 - b0 > step_max
-  let step_max = b3 - b2 - b1 - b0
-end
-if b4 - b3 - b2 - b1 - b0 > step_max
-  let step_max = b4 - b3 - b2 - b1 - b0
-end
-let trim_step_min_lsb = step_min / lsb
-let trim_step_max_lsb = step_max / lsb
+let trim_bit0_steps = (i(vs_bit0) - leak) / step
+let trim_bit1_steps = (i(vs_bit1) - leak) / step
+let trim_bit2_steps = (i(vs_bit2) - leak) / step
+let trim_bit3_steps = (i(vs_bit3) - leak) / step
+let trim_bit4_steps = (i(vs_bit4) - leak) / step
+print trim_bit0_steps trim_bit1_steps trim_bit2_steps trim_bit3_steps trim_bit4_steps
+
+* The step into code 2^k turns bit k on and every lower bit off, and every other step is one
+* of these five.
+let trim_step1 = trim_bit0_steps
+let trim_step2 = trim_bit1_steps - trim_bit0_steps
+let trim_step4 = trim_bit2_steps - trim_bit1_steps - trim_bit0_steps
+let trim_step8 = trim_bit3_steps - trim_bit2_steps - trim_bit1_steps - trim_bit0_steps
+let trim_step16 = trim_bit4_steps - trim_bit3_steps - trim_bit2_steps - trim_bit1_steps - trim_bit0_steps
+let trim_step_min = min(min(min(trim_step1, trim_step2), min(trim_step4, trim_step8)), trim_step16)
+let trim_step_max = max(max(max(trim_step1, trim_step2), max(trim_step4, trim_step8)), trim_step16)
 let trim_range_u = (i(vs_code31) - leak) / 15.625e-6
-let trim_code16_error_lsb = (i(vs_bit4) - 2 * 15.625e-6) / lsb
-let trim_code15_error_lsb = (i(vs_code15) - 2 * 15.625e-6) / lsb
-print trim_step_min_lsb trim_step_max_lsb trim_range_u trim_code15_error_lsb trim_code16_error_lsb
+let trim_code16_error_steps = (i(vs_bit4) - 2 * 15.625e-6) / step
+let trim_code15_error_steps = (i(vs_code15) - 2 * 15.625e-6) / step
+print trim_step1 trim_step2 trim_step4 trim_step8 trim_step16
+print trim_step_min trim_step_max trim_range_u trim_code15_error_steps trim_code16_error_steps
 
 * array current against the half-node level
 dc vhalf 0.4 1.2 0.05
