@@ -28,7 +28,7 @@ Xbuf_b7 sel_b7 vss vss dvdd dvdd d7b sky130_fd_sc_hd__buf_2
 Xbuf_b8 sel_b8 vss vss dvdd dvdd d8b sky130_fd_sc_hd__buf_2
 
 * clock to the sixteen latches, from one node so the tree adds no skew
-Xbuf_clk clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__clkbuf_8
+Xbuf_clk clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
 
 * latches, the large one for stage 1
 Xdrv_1a d1a clk_drv gp1a gn1a dvdd vss switch_driver_large

@@ -6,11 +6,12 @@ Vbench bench 0 {vdd}
 
 * clock, rising at 5 ns and every 10 ns, falling at 10, 20, 30 ns ...
 Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-Xbuf_clk clk 0 0 dvdd dvdd clk_drv sky130_fd_sc_hd__clkbuf_8
+Xbuf_clk clk 0 0 dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
 Cwire_clk clk_drv 0 40f
 
 * Selects change 1 ns after a rising edge. Halves 1a, 2a and 8a go high at 16 ns and low
-* at 36 ns, and from 56 ns every select toggles each cycle for the power reading.
+* at 36 ns. From 56 ns every select toggles each cycle, which moves all sixteen halves on the
+* falling edges at 60 and 70 ns and gives the power reading.
 * Half 1b gets a pulse 0.7 ns after the rising edge at 25 ns that must not pass the latch.
 Vsel_1a sel_1a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
 Vsel_1b sel_1b 0 pwl(0 0 25.75n 0 25.85n {vdd} 27.75n {vdd} 27.85n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
@@ -125,45 +126,137 @@ Rload_n avdd outn 50
 Cload_p outp 0 2.25p
 Cload_n outn 0 2.25p
 
-.tran 50p 100n
-.save v(clk) v(clk_drv) v(xdrv_1a.clkb) i(vdvdd) v(h1a) v(gp1b) v(gn1b)
-.save v(gp1a) v(gn1a) v(gp2a) v(gn2a) v(gp8a) v(gn8a)
+* The crossing sits on the steep top of the rising gate. A 50 ps step read it up to 0.1 of the
+* supply low, and 10 ps agrees with 2 ps within 0.001 of the supply and 0.5 ps of skew.
+.tran 10p 100n
+.save v(clk) v(clk_drv) v(xdrv_1a.clkb) v(xdrv_8a.clkb) i(vdvdd) v(h1a)
+.save v(gp1a) v(gn1a) v(gp1b) v(gn1b) v(gp2a) v(gn2a) v(gp2b) v(gn2b)
+.save v(gp3a) v(gn3a) v(gp3b) v(gn3b) v(gp4a) v(gn4a) v(gp4b) v(gn4b)
+.save v(gp5a) v(gn5a) v(gp5b) v(gn5b) v(gp6a) v(gn6a) v(gp6b) v(gn6b)
+.save v(gp7a) v(gn7a) v(gp7b) v(gn7b) v(gp8a) v(gn8a) v(gp8b) v(gn8b)
 
-* falling clk at the clkbuf input, the edge that moves the switches
+* falling clk at the buffer input, the macro's pin
 .meas tran t_up when v(clk)={0.5*vdd} fall=2
 .meas tran t_down when v(clk)={0.5*vdd} fall=4
+.meas tran t_60 when v(clk)={0.5*vdd} fall=6
+.meas tran t_70 when v(clk)={0.5*vdd} fall=7
+.meas tran t_drv when v(clk_drv)={0.5*vdd} fall=2
+.meas tran clkbuf_ns param='(t_drv - t_up)*1e9'
 
-* clock to gate crossing, select rising then falling
+* 1a, 2a and 8a alone, select rising then falling
 .meas tran x1a_up when v(gp1a)=v(gn1a) td=20n cross=1
-.meas tran x1a_down when v(gp1a)=v(gn1a) td=40n cross=1
 .meas tran v1a_up find v(gp1a) when v(gp1a)=v(gn1a) td=20n cross=1
+.meas tran x1a_down when v(gp1a)=v(gn1a) td=40n cross=1
 .meas tran v1a_down find v(gp1a) when v(gp1a)=v(gn1a) td=40n cross=1
 .meas tran delay_1a_up_ns param='(x1a_up - t_up)*1e9'
 .meas tran delay_1a_down_ns param='(x1a_down - t_down)*1e9'
 .meas tran x2a_up when v(gp2a)=v(gn2a) td=20n cross=1
-.meas tran x2a_down when v(gp2a)=v(gn2a) td=40n cross=1
 .meas tran v2a_up find v(gp2a) when v(gp2a)=v(gn2a) td=20n cross=1
+.meas tran x2a_down when v(gp2a)=v(gn2a) td=40n cross=1
 .meas tran v2a_down find v(gp2a) when v(gp2a)=v(gn2a) td=40n cross=1
 .meas tran delay_2a_up_ns param='(x2a_up - t_up)*1e9'
 .meas tran delay_2a_down_ns param='(x2a_down - t_down)*1e9'
 .meas tran x8a_up when v(gp8a)=v(gn8a) td=20n cross=1
-.meas tran x8a_down when v(gp8a)=v(gn8a) td=40n cross=1
 .meas tran v8a_up find v(gp8a) when v(gp8a)=v(gn8a) td=20n cross=1
+.meas tran x8a_down when v(gp8a)=v(gn8a) td=40n cross=1
 .meas tran v8a_down find v(gp8a) when v(gp8a)=v(gn8a) td=40n cross=1
 .meas tran delay_8a_up_ns param='(x8a_up - t_up)*1e9'
 .meas tran delay_8a_down_ns param='(x8a_down - t_down)*1e9'
-.meas tran t_drv when v(clk_drv)={0.5*vdd} fall=2
-.meas tran clkbuf_ns param='(t_drv - t_up)*1e9'
-.meas tran delay_max_ns param='max(max(max(delay_1a_up_ns, delay_1a_down_ns), max(delay_2a_up_ns, delay_2a_down_ns)),
-+ max(delay_8a_up_ns, delay_8a_down_ns))'
 
-* skew of the large driver against the small ones, and of the small ones between themselves
-.meas tran skew_up_ps param='(max(max(x1a_up, x2a_up), x8a_up) - min(min(x1a_up, x2a_up), x8a_up))*1e12'
-.meas tran skew_down_ps param='(max(max(x1a_down, x2a_down), x8a_down) - min(min(x1a_down, x2a_down), x8a_down))*1e12'
-.meas tran skew_ps param='max(skew_up_ps, skew_down_ps)'
+* all sixteen, each moving one way at 60 ns and back at 70 ns
+.meas tran x1a_60 when v(gp1a)=v(gn1a) td=60n cross=1
+.meas tran v1a_60 find v(gp1a) when v(gp1a)=v(gn1a) td=60n cross=1
+.meas tran x1a_70 when v(gp1a)=v(gn1a) td=70n cross=1
+.meas tran v1a_70 find v(gp1a) when v(gp1a)=v(gn1a) td=70n cross=1
+.meas tran x1b_60 when v(gp1b)=v(gn1b) td=60n cross=1
+.meas tran v1b_60 find v(gp1b) when v(gp1b)=v(gn1b) td=60n cross=1
+.meas tran x1b_70 when v(gp1b)=v(gn1b) td=70n cross=1
+.meas tran v1b_70 find v(gp1b) when v(gp1b)=v(gn1b) td=70n cross=1
+.meas tran x2a_60 when v(gp2a)=v(gn2a) td=60n cross=1
+.meas tran v2a_60 find v(gp2a) when v(gp2a)=v(gn2a) td=60n cross=1
+.meas tran x2a_70 when v(gp2a)=v(gn2a) td=70n cross=1
+.meas tran v2a_70 find v(gp2a) when v(gp2a)=v(gn2a) td=70n cross=1
+.meas tran x2b_60 when v(gp2b)=v(gn2b) td=60n cross=1
+.meas tran v2b_60 find v(gp2b) when v(gp2b)=v(gn2b) td=60n cross=1
+.meas tran x2b_70 when v(gp2b)=v(gn2b) td=70n cross=1
+.meas tran v2b_70 find v(gp2b) when v(gp2b)=v(gn2b) td=70n cross=1
+.meas tran x3a_60 when v(gp3a)=v(gn3a) td=60n cross=1
+.meas tran v3a_60 find v(gp3a) when v(gp3a)=v(gn3a) td=60n cross=1
+.meas tran x3a_70 when v(gp3a)=v(gn3a) td=70n cross=1
+.meas tran v3a_70 find v(gp3a) when v(gp3a)=v(gn3a) td=70n cross=1
+.meas tran x3b_60 when v(gp3b)=v(gn3b) td=60n cross=1
+.meas tran v3b_60 find v(gp3b) when v(gp3b)=v(gn3b) td=60n cross=1
+.meas tran x3b_70 when v(gp3b)=v(gn3b) td=70n cross=1
+.meas tran v3b_70 find v(gp3b) when v(gp3b)=v(gn3b) td=70n cross=1
+.meas tran x4a_60 when v(gp4a)=v(gn4a) td=60n cross=1
+.meas tran v4a_60 find v(gp4a) when v(gp4a)=v(gn4a) td=60n cross=1
+.meas tran x4a_70 when v(gp4a)=v(gn4a) td=70n cross=1
+.meas tran v4a_70 find v(gp4a) when v(gp4a)=v(gn4a) td=70n cross=1
+.meas tran x4b_60 when v(gp4b)=v(gn4b) td=60n cross=1
+.meas tran v4b_60 find v(gp4b) when v(gp4b)=v(gn4b) td=60n cross=1
+.meas tran x4b_70 when v(gp4b)=v(gn4b) td=70n cross=1
+.meas tran v4b_70 find v(gp4b) when v(gp4b)=v(gn4b) td=70n cross=1
+.meas tran x5a_60 when v(gp5a)=v(gn5a) td=60n cross=1
+.meas tran v5a_60 find v(gp5a) when v(gp5a)=v(gn5a) td=60n cross=1
+.meas tran x5a_70 when v(gp5a)=v(gn5a) td=70n cross=1
+.meas tran v5a_70 find v(gp5a) when v(gp5a)=v(gn5a) td=70n cross=1
+.meas tran x5b_60 when v(gp5b)=v(gn5b) td=60n cross=1
+.meas tran v5b_60 find v(gp5b) when v(gp5b)=v(gn5b) td=60n cross=1
+.meas tran x5b_70 when v(gp5b)=v(gn5b) td=70n cross=1
+.meas tran v5b_70 find v(gp5b) when v(gp5b)=v(gn5b) td=70n cross=1
+.meas tran x6a_60 when v(gp6a)=v(gn6a) td=60n cross=1
+.meas tran v6a_60 find v(gp6a) when v(gp6a)=v(gn6a) td=60n cross=1
+.meas tran x6a_70 when v(gp6a)=v(gn6a) td=70n cross=1
+.meas tran v6a_70 find v(gp6a) when v(gp6a)=v(gn6a) td=70n cross=1
+.meas tran x6b_60 when v(gp6b)=v(gn6b) td=60n cross=1
+.meas tran v6b_60 find v(gp6b) when v(gp6b)=v(gn6b) td=60n cross=1
+.meas tran x6b_70 when v(gp6b)=v(gn6b) td=70n cross=1
+.meas tran v6b_70 find v(gp6b) when v(gp6b)=v(gn6b) td=70n cross=1
+.meas tran x7a_60 when v(gp7a)=v(gn7a) td=60n cross=1
+.meas tran v7a_60 find v(gp7a) when v(gp7a)=v(gn7a) td=60n cross=1
+.meas tran x7a_70 when v(gp7a)=v(gn7a) td=70n cross=1
+.meas tran v7a_70 find v(gp7a) when v(gp7a)=v(gn7a) td=70n cross=1
+.meas tran x7b_60 when v(gp7b)=v(gn7b) td=60n cross=1
+.meas tran v7b_60 find v(gp7b) when v(gp7b)=v(gn7b) td=60n cross=1
+.meas tran x7b_70 when v(gp7b)=v(gn7b) td=70n cross=1
+.meas tran v7b_70 find v(gp7b) when v(gp7b)=v(gn7b) td=70n cross=1
+.meas tran x8a_60 when v(gp8a)=v(gn8a) td=60n cross=1
+.meas tran v8a_60 find v(gp8a) when v(gp8a)=v(gn8a) td=60n cross=1
+.meas tran x8a_70 when v(gp8a)=v(gn8a) td=70n cross=1
+.meas tran v8a_70 find v(gp8a) when v(gp8a)=v(gn8a) td=70n cross=1
+.meas tran x8b_60 when v(gp8b)=v(gn8b) td=60n cross=1
+.meas tran v8b_60 find v(gp8b) when v(gp8b)=v(gn8b) td=60n cross=1
+.meas tran x8b_70 when v(gp8b)=v(gn8b) td=70n cross=1
+.meas tran v8b_70 find v(gp8b) when v(gp8b)=v(gn8b) td=70n cross=1
+
+* skew over the sixteen at each edge, and the slowest clock to crossing of every edge
+.meas tran last_60 param='max(max(max(max(x1a_60, x1b_60), max(x2a_60, x2b_60)), max(max(x3a_60, x3b_60), max(x4a_60, x4b_60))),
++ max(max(max(x5a_60, x5b_60), max(x6a_60, x6b_60)), max(max(x7a_60, x7b_60), max(x8a_60, x8b_60))))'
+.meas tran first_60 param='min(min(min(min(x1a_60, x1b_60), min(x2a_60, x2b_60)), min(min(x3a_60, x3b_60), min(x4a_60, x4b_60))),
++ min(min(min(x5a_60, x5b_60), min(x6a_60, x6b_60)), min(min(x7a_60, x7b_60), min(x8a_60, x8b_60))))'
+.meas tran skew_60_ps param='(last_60 - first_60)*1e12'
+.meas tran last_70 param='max(max(max(max(x1a_70, x1b_70), max(x2a_70, x2b_70)), max(max(x3a_70, x3b_70), max(x4a_70, x4b_70))),
++ max(max(max(x5a_70, x5b_70), max(x6a_70, x6b_70)), max(max(x7a_70, x7b_70), max(x8a_70, x8b_70))))'
+.meas tran first_70 param='min(min(min(min(x1a_70, x1b_70), min(x2a_70, x2b_70)), min(min(x3a_70, x3b_70), min(x4a_70, x4b_70))),
++ min(min(min(x5a_70, x5b_70), min(x6a_70, x6b_70)), min(min(x7a_70, x7b_70), min(x8a_70, x8b_70))))'
+.meas tran skew_70_ps param='(last_70 - first_70)*1e12'
+.meas tran skew_ps param='max(skew_60_ps, skew_70_ps)'
+.meas tran delay_max_ns param='max(max(max(delay_1a_up_ns, delay_1a_down_ns), max(delay_2a_up_ns, delay_2a_down_ns)),
++ max(max(delay_8a_up_ns, delay_8a_down_ns), max((last_60 - t_60)*1e9, (last_70 - t_70)*1e9)))'
 
 * gate crossing as a fraction of the supply
-.meas tran cross_min_frac param='min(min(min(v1a_up, v1a_down), min(v2a_up, v2a_down)), min(v8a_up, v8a_down))/vdd'
+.meas tran cross_min_60 param='min(min(min(min(v1a_60, v1b_60), min(v2a_60, v2b_60)), min(min(v3a_60, v3b_60), min(v4a_60, v4b_60))),
++ min(min(min(v5a_60, v5b_60), min(v6a_60, v6b_60)), min(min(v7a_60, v7b_60), min(v8a_60, v8b_60))))'
+.meas tran cross_max_60 param='max(max(max(max(v1a_60, v1b_60), max(v2a_60, v2b_60)), max(max(v3a_60, v3b_60), max(v4a_60, v4b_60))),
++ max(max(max(v5a_60, v5b_60), max(v6a_60, v6b_60)), max(max(v7a_60, v7b_60), max(v8a_60, v8b_60))))'
+.meas tran cross_min_70 param='min(min(min(min(v1a_70, v1b_70), min(v2a_70, v2b_70)), min(min(v3a_70, v3b_70), min(v4a_70, v4b_70))),
++ min(min(min(v5a_70, v5b_70), min(v6a_70, v6b_70)), min(min(v7a_70, v7b_70), min(v8a_70, v8b_70))))'
+.meas tran cross_max_70 param='max(max(max(max(v1a_70, v1b_70), max(v2a_70, v2b_70)), max(max(v3a_70, v3b_70), max(v4a_70, v4b_70))),
++ max(max(max(v5a_70, v5b_70), max(v6a_70, v6b_70)), max(max(v7a_70, v7b_70), max(v8a_70, v8b_70))))'
+.meas tran cross_min_frac param='min(min(min(min(v1a_up, v1a_down), min(v2a_up, v2a_down)), min(v8a_up, v8a_down)),
++ min(cross_min_60, cross_min_70))/vdd'
+.meas tran cross_max_frac param='max(max(max(max(v1a_up, v1a_down), max(v2a_up, v2a_down)), max(v8a_up, v8a_down)),
++ max(cross_max_60, cross_max_70))/vdd'
 .meas tran cross_1a_frac param='min(v1a_up, v1a_down)/vdd'
 
 * common node of half 1a, settled and through both crossings
@@ -174,7 +267,7 @@ Cload_n outn 0 2.25p
 .meas tran h1a_dip_v param='h1a_settled_v - h1a_min_v'
 
 * Hold: the selects that changed at 16 and 36 ns must not show before 20 and 40 ns, and
-* the pulse on 1b must not pass at all. The latch closes when clkb of the driver falls.
+* the pulse on 1b must not pass at all. A latch closes when its clkb falls.
 .meas tran gp1a_before_up find v(gp1a) at=19.95n
 .meas tran gp1a_before_down find v(gp1a) at=39.95n
 .meas tran gp1b_peak max v(gp1b) from=25n to=30n
@@ -182,8 +275,9 @@ Cload_n outn 0 2.25p
 .meas tran latch_holds param='(gp1a_before_up < 0.1*vdd) * (gp1a_before_down > 0.9*vdd)
 + * (gp1b_peak < 0.1*vdd) * (gn1b_dip > 0.9*vdd)'
 .meas tran t_close_clk when v(clk)={0.5*vdd} rise=3
-.meas tran t_close_clkb when v(xdrv_1a.clkb)={0.5*vdd} fall=3
-.meas tran close_ns param='(t_close_clkb - t_close_clk)*1e9'
+.meas tran t_close_1a when v(xdrv_1a.clkb)={0.5*vdd} fall=3
+.meas tran t_close_8a when v(xdrv_8a.clkb)={0.5*vdd} fall=3
+.meas tran close_ns param='(max(t_close_1a, t_close_8a) - t_close_clk)*1e9'
 
 * driver and clock supply, clock alone and with all sixteen selects toggling each cycle
 .meas tran idd_idle avg i(vdvdd) from=0.1n to=15.1n
