@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists coder sim test check clean
+.PHONY: all netlists coder sim test check crossings clean
 
 all: netlists coder layout
 
@@ -38,6 +38,16 @@ test: all
 
 check: test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
+# CI. The figures are recorded in doc/corners.rst.
+CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_lowrc,ff_hot_highrc
+CROSSING_BENCHES := array_dc switch_tran coder_cosim
+
+crossings: all
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/signoff/crossings.$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -22,14 +22,15 @@ A row stays open until the test or run that covers it is in the project.
      - The switch pairs are nfet_01v8_lvt, sized for the same current density in every stage, so the
        common node sits near 0.8 V at ss_cold.
      - The switch_tran block bench at ss_cold prints the common-node level and its dip. The settling
-       and glitch rows run at ss_cold. Open: the crossing runs outside CI (doc/corners.rst) come later.
+       and glitch rows run at ss_cold, and `make crossings` runs the block benches at the four
+       crossings (doc/corners.rst).
    * - R2
      - A latch that closes late lets the next select through, and half 1a moves about 5 ns early at
        63/64 (about 450 pV.s) while every settled sample looks right.
      - high
      - The drivers are single latches, open while clk is low, that close within 0.3 ns of the rising
        edge at ff_hot. The coder's selects must not change until 0.8 ns after that edge.
-     - The switch_tran bench checks that a select moving 0.8 ns after the rising edge is not passed.
+     - The switch_tran bench checks that a select pulse 0.7 ns after the rising edge is not passed.
        Clocked records are read in two windows (R3). Open: coder_hold_slack and coder_setup_slack
        come with the OpenROAD flow of the coder and its SDC.
    * - R3
@@ -60,9 +61,8 @@ A row stays open until the test or run that covers it is in the project.
      - high
      - The trim, current and agreement benches solve one operating point per code, with clk held low
        and the selects held through the kit buffers, in one ngspice session a sample.
-     - The trim and current benches, whose times are recorded in each closing note. Open: one trim
-       sample took about 350 s of CPU in the first cut against 150 s, so the row stays in the
-       pending list.
+     - The trim and current benches, whose times are recorded in each closing note. A trim draw
+       costs under 150 s of CPU since R11.
    * - R7
      - At code 255 v(outp) - v(outn) is -199 mV while the current is +3.984 mA, and one code moves
        each output by 0.78 mV, not 1.5625 mV.
@@ -75,6 +75,57 @@ A row stays open until the test or run that covers it is in the project.
        delay counts, and at ss_cold 2.2 ns of delay alone gives 4.0 pV.s.
      - medium
      - The clock-to-switch delay is budgeted at 0.6 ns at ss_cold (1.3 pV.s), within 6 pV.s in all.
-     - glitch_impulse at ss_cold (4.77 pV.s in the first cut) and step.delay_ns (0.85 ns). Open: the
-       switch_tran bench gives 0.74 ns from clock to switch at ss_cold against the 0.6 ns budget, and
-       64 ps of driver skew against 20 ps.
+     - glitch_impulse at ss_cold and step.delay_ns. The switch_tran bench prints the clock-to-switch
+       delay, delay_max_ns, against the 0.6 ns budget (R12).
+
+The first cut was reviewed again from its netlists, logs and waveforms and from short block runs at
+single corners. Those findings follow the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Mid code 16 of the trim DAC was bit 4 alone, so every code below it swapped bit 4 for bits 0
+       to 3, whose narrow devices drift with process. The 16 to 15 step was 0.98 of a nominal step
+       at tt, 1.24 at the tester's condition in ss and 1.47 at ss_cold, and the one-pass routine
+       assumed the nominal step, so trim made three of 21 draws worse.
+     - medium
+     - Bits 3 and 4 are unit-geometry sources (one and two units), so mid code is exactly two units
+       and the step is u/8. The tester's second pass measures each half at its written code and the
+       codes on either side and corrects from the measured steps, repeating while a correction lands
+       on a code it has not measured.
+     - tests/test_trim.py, where the DAC's steps are unequal by 50 % in five patterns and the routine
+       must land on the best code. The trim bench prints the trimmed and untrimmed INL and DNL and
+       made_worse for every draw, and the README counts the draws that trim made worse.
+   * - R10
+     - vcas sat a res_high_po drop above vb, so at ff_hot the bottom device of a unit kept only 43 mV
+       above its saturation voltage, and 31 mV at ss with low res at 1.62 V and 105 C.
+     - medium
+     - A wide-swing bias whose vcas comes from a stack of four unit cascodes fed about 3u through a
+       PMOS mirror, so the shift tracks the devices, with no resistor and no loop.
+     - The array_dc block bench prints source_margin_v and cascode_margin_v, run at the three
+       corners and the four crossings (doc/corners.rst).
+   * - R11
+     - The trim bench needed about 550 operating points a draw at 28 to 46 Newton iterations each,
+       so 30 draws took four fifths of CI and a 2-core machine would pass its 120-minute limit.
+     - high
+     - The untrimmed sweep is derived from the trimmed sweep and each half's step at mid code,
+       measured at the corner. Each code is one backward-Euler step of 1 ms from the previous code's
+       solution, which needs about 25 iterations against 40 for a point of ngspice's dc sweep, and a
+       cold operating point at code 255 must agree with the swept level within 0.01 LSB in every run.
+     - .ci/run prints the CPU time of make check, and each closing note records the CPU time of
+       every bench.
+   * - R12
+     - The stage 1 driver was 64 ps slower than the others against a 20 ps budget, and at 191/192 at
+       ss_cold the output rose 12 mV and then dipped 24 mV for about half a nanosecond.
+     - low
+     - The small driver is the large one scaled by 0.8, with a wide clocked pull-up so the crossing
+       follows the falling gate, and the clock buffer is buf_16.
+     - The switch_tran block bench prints skew_ps over all sixteen halves and delay_max_ns at every
+       corner and crossing (doc/corners.rst), and glitch_impulse holds the whole macro.

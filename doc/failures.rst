@@ -48,3 +48,102 @@ Two ports on one bias node
 --------------------------
 iref and vcas are the same node in the bias, but xschem can't give one net two pins. A resistor
 that carries no current joins them.
+
+Trim made linearity worse on three draws
+----------------------------------------
+The first routine measured once at mid code and wrote codes from the nominal trim step, but mid code
+was bit 4 alone and the 16 to 15 step drifted from 0.98 of a step at tt to 1.47 at ss_cold. Three of
+21 draws came out worse than untrimmed. Bits 3 and 4 are now unit-geometry sources, so mid code is
+exactly two units, and a second tester pass measures each half at its written code and both
+neighbours and corrects from the measured steps.
+
+Every point of the dc sweep cost a cold operating point
+-------------------------------------------------------
+ngspice's dc sweep here takes as many Newton iterations for each point as a cold operating point,
+even for a lone inverter (8 a point) and even when nothing changes, so the whole macro cost 40
+iterations a code. The static benches now play their codes as backward-Euler steps of 1 ms, each
+starting from the previous code's solution, at about 25 iterations a code. A cold operating point at
+code 255 is compared with the swept level in every run and agreed within 0.001 uV.
+
+Unit source 43 mV above saturation at ff_hot
+--------------------------------------------
+vcas was vb plus iref across a res_high_po, which falls at low res while vdsat rises when hot. vcas
+now comes from a stack of four unit cascodes fed about 3u through a PMOS mirror, so the shift tracks
+the devices. The worst margin over every corner, crossing and supply and temperature point is
+0.136 V.
+
+Four-high trim stacks pushed the operating point into gmin stepping
+--------------------------------------------------------------------
+Trim bits made of four L=1 devices in series took 165 iterations with gmin stepping in array_dc once
+combined with the new bias, against 13 before. Stacks are now at most two devices high, and the
+solve takes 16 iterations.
+
+Stacked trim bits read low
+--------------------------
+Two L=1 devices in series carry 8 % under half of one device, and four carry 12 % under a quarter.
+Bit 1 is two W=2.27 L=1 devices and bit 0 two W=2.1 L=2.5 devices.
+
+Margin probes lost in the extracted array
+-----------------------------------------
+The extracted source_array renumbers its devices, so array_dc's @m probes of the array's units voided
+the run. The margins are now read on the trim DACs' unit and half cells and the bias reference,
+which sit on the same vb, vcas and drain level and matched the schematic array within 0.3 uV at all
+seven corners.
+
+Silent probe in an ngspice loop
+-------------------------------
+Inside a foreach, `let m = @m.$dev.msky130_fd_pr__nfet_01v8[vds]` gives no value and no error, so a
+margin would have stayed at its initial value. Writing `@m.{$dev}` works.
+
+Stage 1 driver 64 ps late
+-------------------------
+The large and small drivers were sized apart, and the gate crossing followed the rising gate, whose
+edge grows with the pair's width. The small driver is now the large one scaled by 0.8, and the
+latch's clocked pull-up was widened so the rising gate is up before the other starts to fall. The
+crossing then follows the start of the falling gate, which barely depends on load, and the skew is
+7.8 ps at ss_cold.
+
+Clock to switch 0.74 ns at ss_cold
+----------------------------------
+clkbuf_8 took 0.30 ns and gave the latches a slow edge, and q then rose through a narrow clocked
+PMOS into a wide predriver. The clock buffer is now buf_16 (0.20 ns), and the latch and predriver
+were resized, for 0.54 ns.
+
+Gate crossing read low with a 50 ps step
+----------------------------------------
+switch_tran reported crossings at 0.84 to 0.90 of the supply, because the crossing lies on the steep
+top of the rising gate and interpolation over 50 ps steps read it low. A 2 ps run gave 0.92 to 0.98.
+The bench now runs at 10 ps, which agrees with 2 ps within 0.001 of the supply.
+
+Gates crossed low with a stronger pull-down
+-------------------------------------------
+While sizing, a 12 um output NMOS with a 10 um predriver PMOS let the falling gate overtake the
+rising one. Both switches were off at the crossing and half 1a's node dipped 257 mV. The wide
+clocked pull-up keeps the rising gate ahead, and switch_tran prints cross_min_frac.
+
+Command benches missing the new clock buffer
+--------------------------------------------
+With buf_16 in the macro, the command benches stopped at once with an unknown subcircuit, because
+each lists the cells that it simulates. Their lists now name buf_16 in place of clkbuf_8.
+
+Port labels on the wrong names
+------------------------------
+The layout script labelled the half buses with the table's names (1a) instead of the port names
+(h1a), so LVS found ports with no label. The buses are labelled h1a to h8b.
+
+Via2 wider than its track
+-------------------------
+0.28 um via2 cuts on 0.26 um metal2 tracks gave 928 errors in Magic's full rules. The tracks are
+0.28 um wide.
+
+Cells placed 0.15 um off the grid
+---------------------------------
+Magic's getcell places a cell by its bounding box, which started 0.15 um above the origin, so every
+instance landed 0.15 um low. The cells carry a FIXED_BBOX property.
+
+Bench blocks held the array's row on the schematic
+--------------------------------------------------
+Listed as cells with no layout, the bias and trim DAC of the array bench made the sign-off tool judge
+the locked row on the schematic. The bench includes them as plain subcircuits that `make layout`
+writes from their netlists, so the row is held on the extracted array, and the tool notes the 59
+devices that are in no layout.
