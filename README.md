@@ -22,51 +22,79 @@ edge after that, 1.5 cycles after the code was sampled.
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout is extracted yet), in the
-`signoff run signoff/flexcode.toml` run of this step unless the row says otherwise. Trimmed rows
-use the tester routine at 27 C and 1.8 V, with the trim held while the bench moves to the corner.
+The source array is drawn and extracted, and every macro bench below simulates the extracted array
+with the other blocks as transistor schematics. The figures below come from the CI run of this step
+(`bash .ci/run` on a clean clone of commit 7b2264d, whose `signoff run signoff/flexcode.toml`
+ended SIGNOFF OPEN with every built row met). Trimmed rows use the tester routine at 27 C and
+1.8 V, with the trim held while the bench moves to the corner. The table names the three rows that
+the specification holds on the extracted array.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ramp tracking, 52 codes (LSB) | at most 1 | 0.053 | not run | not run |
-| sine tracking, 48 samples (LSB) | at most 1 | 0.073 | 0.115 | 0.086 |
-| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.224 | 0.287 | 0.202 |
-| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.270 | 0.255 | 0.219 |
-| array current over supply and temperature (mA) | 3.825 to 4.144 | 3.972 to 4.002 over all three corners | | |
-| full-scale settling (ns) | at most 8 | 1.24 | 1.60 | 1.05 |
-| clock to output, step bench (ns) | none | 0.58 | 0.85 | 0.48 |
-| glitch impulse (pV.s) | at most 10 | 3.43 | 4.77 | 2.50 |
-| power, coder left out (mW) | at most 20 | 8.16 | not run | not run |
+| ramp tracking, 52 codes (LSB) | at most 1 | 0.027 | not run | not run |
+| sine tracking, 48 samples (LSB) | at most 1 | 0.057 | 0.057 | 0.107 |
+| INL after trim, worst of 10 draws, held on the extracted array (LSB) | at most 1 | 0.218 | 0.241 | 0.170 |
+| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.205 | 0.235 | 0.223 |
+| array current over supply and temperature (mA) | 3.825 to 4.139 | 3.998 to 4.003 | 3.997 to 4.002 | 4.003 to 4.008 |
+| full-scale settling, held on the extracted array (ns) | at most 8 | 1.14 | 1.43 | 0.96 |
+| clock to output, step bench (ns) | none | 0.47 | 0.65 | 0.39 |
+| glitch impulse, held on the extracted array (pV.s) | at most 10 | 1.18 | 1.95 | 1.10 |
+| power, coder left out (mW) | at most 20 | 8.60 | not run | not run |
 | MTPR, model agreement, coder bench and flow rows | | not built | | |
 
-The untrimmed INL of the same draws ran from 0.11 to 0.53 LSB. The ramp at tt, as `make sim`
-plots it (from `signoff sim signoff/flexcode.toml ramp --corner tt` of this step):
+The untrimmed INL of the same draws ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to
+0.64 LSB, both derived from the trimmed sweep and each top-three half's step at mid code, measured
+at the corner. Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB and DNL
+0.198 to 0.223 LSB). Its stage 1 halves were trimmed four steps above mid code at 27 C, the farthest
+of any draw, and the cause of the loss at 105 C has not been traced yet.
+
+The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error in
+Magic's full rules or the kit's KLayout deck, an LVS match of 488 devices, and an array current of
+3.997 to 4.001 mA over supply and temperature at all three corners, with the bias and the six trim
+DACs at mid code as schematics (the tool notes their 59 devices as in no layout) and every half's
+drain held at 0.8 V. The array is 136.6 x 99.0 um. Its 242 units and two half-size cells sit on a
+16 x 16 grid inside a ring of dummies, every half of two units or more is centred on the array in
+both directions, each b half mirrors its a half, and halves 1a and 1b interleave on a checkerboard.
+The extraction keeps every unit as its own device (no m), so each unit has its own mismatch draw.
+
+![source array layout](doc/source_array_layout.png)
+
+The whole of `make check` took 118.8 CPU minutes (user plus sys) and 24 minutes on 8 cores in that
+run. One trim draw took 50 s of CPU at tt run alone (`signoff sim signoff/flexcode.toml trim --corner
+tt --samples 0`, this step), and 74 to 137 s with eight runs sharing the machine in CI. The block
+benches at the four crossings of process, supply, temperature and passives are in doc/corners.rst.
+
+The ramp at tt from the same run, as `make sim` plots it:
 
 ![52-code ramp at tt](doc/ramp_tt.png)
- The rows that are not built yet,
-and every figure still short of its budget, are listed in signoff/pending.
+
+The rows that are not built yet, and every figure still short of its budget, are listed in
+signoff/pending.
 
 ## Using it
 
-The build needs the SKY130 kit under PDK_ROOT, ngspice, xschem, Icarus Verilog and the project's
-sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+The build needs the SKY130 kit under PDK_ROOT, ngspice, xschem, Icarus Verilog, Magic, Netgen,
+KLayout and the project's sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the cells, builds the coder, plays the 52-code ramp through the whole macro at tt, prints the tracking error and writes build/ramp.png |
+| `make sim` | netlists the cells, builds the coder and the layout, plays the 52-code ramp through the whole macro at tt, prints the tracking error and writes build/ramp.png |
+| `make layout` | draws the source array with Magic into build/layout/source_array.gds |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | runs the block benches at the four crossing corners of benches/crossings.toml, outside CI |
 
-`bash .ci/run` installs the Python packages of requirements.txt, runs `make check` and prints the
-pending list.
+`bash .ci/run` installs the Python packages of requirements.txt, runs `make check`, prints its CPU
+time and prints the pending list.
 
 ## Files
 
 | folder | holds |
 |---|---|
 | xschem/ | leaf cells: bias, unit_source, half_source, trim_dac, switch drivers and pairs |
-| spice/ | source_array.spice, flexcode.spice (top level with loads and wire estimates), coder.spice (d_cosim wrapper) |
+| spice/ | source_array.spice (the array's schematic), flexcode.spice (top level with loads and wire estimates), coder.spice (d_cosim wrapper) |
+| layout/ | source_array.tcl (the Magic script that draws the array), png.py (writes doc/source_array_layout.png) |
 | rtl/ | rsd_coder.sv and its d_cosim wrapper |
-| benches/ | whole-macro benches and block benches |
+| benches/ | whole-macro benches, block benches, the array's own bench and the crossing corners |
 | flexcode/ | coding reference, measurements, trim routine, bench helpers |
-| signoff/ | flexcode.limits.toml (locked copy), flexcode.toml, pending |
-| doc/ | design review table and design failures |
+| signoff/ | flexcode.limits.toml and source_array.limits.toml (locked copies), flexcode.toml, source_array.toml, pending |
+| doc/ | design review table, design failures, corners and crossings |
