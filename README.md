@@ -45,7 +45,7 @@ the specification holds on the extracted array.
 The untrimmed INL of the same draws ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to
 0.64 LSB, both derived from the trimmed sweep and each top-three half's step at mid code, measured
 at the corner. Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB and DNL
-0.198 to 0.223 LSB). Its stage 1 halves were trimmed four steps above mid code at 27 C, the farthest
+0.198 to 0.223 LSB). Its stage 1 halves were trimmed four steps above mid code at 27 C, the highest code
 of any draw, and the cause of the loss at 105 C has not been traced yet.
 
 The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error in
