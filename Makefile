@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists coder sim test check crossings clean
+.PHONY: all netlists coder layout sim test check crossings clean
 
 all: netlists coder layout
 
@@ -54,7 +54,6 @@ clean:
 
 # the drawn source array from its Magic script, the leaf netlists that its LVS reads, and the bias
 # and trim DAC that its bench feeds it from
-.PHONY: layout
 layout: build/layout/source_array.gds build/xschem/unit_source.spice build/xschem/half_source.spice \
 	build/layout/bias_trim.spice
 

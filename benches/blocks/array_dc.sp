@@ -1,7 +1,5 @@
 FlexCode bias, source array and trim DACs with the half nodes held
 
-.include $ROOT/spice/source_array.spice
-
 Vavdd avdd 0 {vdd}
 Vbit_on bit_on 0 {vdd}
 Iref avdd iref 125u
