@@ -24,7 +24,7 @@ edge after that, 1.5 cycles after the code was sampled.
 
 The source array is drawn and extracted, and every macro bench below simulates the extracted array
 with the other blocks as transistor schematics. The figures below come from the CI run of this step
-(`bash .ci/run` on a clean clone of commit 7b2264d, whose `signoff run signoff/flexcode.toml`
+(`bash .ci/run` on a clean clone of commit 6db9073, whose `signoff run signoff/flexcode.toml`
 ended SIGNOFF OPEN with every built row met). Trimmed rows use the tester routine at 27 C and
 1.8 V, with the trim held while the bench moves to the corner. The table names the three rows that
 the specification holds on the extracted array.
@@ -59,7 +59,7 @@ The extraction keeps every unit as its own device (no m), so each unit has its o
 
 ![source array layout](doc/source_array_layout.png)
 
-The whole of `make check` took 118.8 CPU minutes (user plus sys) and 24 minutes on 8 cores in that
+The whole of `make check` took 114.4 CPU minutes (user plus sys) and 22 minutes on 8 cores in that
 run. One trim draw took 50 s of CPU at tt run alone (`signoff sim signoff/flexcode.toml trim --corner
 tt --samples 0`, this step), and 74 to 137 s with eight runs sharing the machine in CI. The block
 benches at the four crossings of process, supply, temperature and passives are in doc/corners.rst.
