@@ -60,9 +60,10 @@ The extraction keeps every unit as its own device (no m), so each unit has its o
 ![source array layout](doc/source_array_layout.png)
 
 The whole of `make check` took 114.4 CPU minutes (user plus sys) and 22 minutes on 8 cores in that
-run. One trim draw took 50 s of CPU at tt run alone (`signoff sim signoff/flexcode.toml trim --corner
-tt --samples 0`, this step), and 74 to 137 s with eight runs sharing the machine in CI. The block
-benches at the four crossings of process, supply, temperature and passives are in doc/corners.rst.
+run. One trim draw took 50 s of CPU at tt run alone (`signoff sim signoff/flexcode.toml trim
+--corner tt --samples 0`, this step). With eight runs sharing the machine in that CI run, the tt
+draws took 89 to 112 s of wall time each and the ss_cold draws up to 150 s. The block benches at
+the four crossings of process, supply, temperature and passives are in doc/corners.rst.
 
 The ramp at tt from the same run, as `make sim` plots it:
 
