@@ -8,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists coder layout sim test check crossings clean
+.PHONY: all netlists coder flow layout sim test check crossings plots clean
 
-all: netlists coder layout
+all: netlists coder layout flow
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,12 @@ coder: build/coder/coder_cosim.vvp
 build/coder/coder_cosim.vvp: rtl/rsd_coder.sv rtl/coder_cosim.sv
 	@mkdir -p build/coder
 	iverilog -g2012 -s coder_cosim -o $@ $^
+
+# the coder through the stock OpenROAD flow, and its routed netlist in kit cells for the power deck
+flow: build/flow/rsd_coder.spice
+
+build/flow/rsd_coder.spice: rtl/rsd_coder.sv $(wildcard flow/*)
+	flow/run.sh
 
 # the whole macro plays the 52-code ramp at tt
 sim: all
@@ -48,6 +54,10 @@ crossings: all
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/signoff/crossings.$$bench || exit 1; \
 	done
+
+# the datasheet's plots from the last sign-off run of the macro
+plots:
+	$(PYTHON) doc/plots.py build/signoff/flexcode/spec
 
 clean:
 	rm -rf build

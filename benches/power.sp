@@ -1,6 +1,7 @@
-* FlexCode power, codes alternating 0 and 255 at 100 MS/s
+* FlexCode power, codes alternating 0 and 255 at 100 MS/s, coder as routed kit cells
 .include $ROOT/spice/flexcode.spice
-.include $ROOT/benches/harness.spice
+.include $ROOT/build/flow/rsd_coder.spice
+.include $ROOT/benches/harness_power.spice
 
 * every code bit toggles each cycle, set half a cycle ahead of the sampling edge
 Vcode7 code7_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)

@@ -22,6 +22,13 @@ before = trim.untrimmed_levels(after, steps_trimmed, steps_mid)
 
 inl_before, dnl_before = measure.linearity(before)
 inl, dnl = measure.linearity([after[code] for code in range(256)])
+
+# levels and INL for the datasheet's plots
+with open(run.folder / "levels.txt", "w") as table:
+    table.write("# code untrimmed_v trimmed_v inl_untrimmed_lsb inl_lsb\n")
+    for code in range(256):
+        table.write(f"{code} {before[code]:.9e} {after[code]:.9e} {inl_before[code]:+.6f} {inl[code]:+.6f}\n")
+
 plots.linearity(run.folder / "inl.png", inl_before, inl, f"INL at {run.corner}, sample {run.seed or 'none'}")
 worse = np.max(np.abs(inl)) > np.max(np.abs(inl_before)) or np.max(np.abs(dnl)) > np.max(np.abs(dnl_before))
 

@@ -31,8 +31,9 @@ A row stays open until the test or run that covers it is in the project.
      - The drivers are single latches, open while clk is low, that close within 0.3 ns of the rising
        edge at ff_hot. The coder's selects must not change until 0.8 ns after that edge.
      - The switch_tran bench checks that a select pulse 0.7 ns after the rising edge is not passed.
-       Clocked records are read in two windows (R3). Open: coder_hold_slack and coder_setup_slack
-       come with the OpenROAD flow of the coder and its SDC.
+       Clocked records are read in two windows (R3). coder_hold_slack and coder_setup_slack hold
+       the selects between 0.8 ns and 3 ns after the rising edge, by the SDC's output delays, at the
+       flow's slow and fast corners with a 5 % derate.
    * - R3
      - If every driver moved on the wrong edge, each code would appear half a cycle late and a sample
        in the last nanosecond of the cycle would still read it settled.
@@ -47,14 +48,15 @@ A row stays open until the test or run that covers it is in the project.
      - high
      - The swapped pair is half 4a (ramp error about 12 LSB) and the edge fault goes on the stage 2
        drivers.
-     - The [[fault]] entry for half 4a, which must fail ramp_tracking. Open: the stage 2 edge fault
-       comes with the error model, since it must move MTPR.
+     - The [[fault]] entry for half 4a, which must fail ramp_tracking, and the one that clocks the
+       stage 2 drivers through an inverter, which must fail mtpr on every draw at every corner.
    * - R5
      - The model's delay term had the wrong sign and half the size, so skew error power read 6 dB
        low and model_agreement, which compares settled values, could not see it.
      - medium
      - A_h[n] = -(s_h[n] - s_h[n-1]) I_h d_h + abs(s_h[n] - s_h[n-1]) / 2 q_h.
-     - Open: a model test in which one late half gives exactly -2 I_h d_h comes with the error model.
+     - tests/test_model.py, in which half 1a alone moves 20 ps late and must give exactly
+       -2 I_h d_h (-40 fC), and a glitch charge must add on both moves.
    * - R6
      - A 256-code transient takes 250 to 470 s a sample, and CI would run 37 to 40 minutes on
        8 cores.

@@ -147,3 +147,17 @@ Listed as cells with no layout, the bias and trim DAC of the array bench made th
 the locked row on the schematic. The bench includes them as plain subcircuits that `make layout`
 writes from their netlists, so the row is held on the extracted array, and the tool notes the 59
 devices that are in no layout.
+
+Switching areas moved with the time step
+----------------------------------------
+The model bench reads each half's switching from the areas of its two moves. With a 0.5 ns step
+ceiling the down move of half 1a read 815.7 fC against 792.5 fC at 0.1 ns, and the small halves'
+glitch charge changed sign, because the trapezoid rule had too few points on the settling tail. The
+run uses 0.1 ns, where it agrees with 0.2 ns within 4 fC on half 1a, for 7.6 s of CPU.
+
+Each code step costs some twenty Newton iterations
+--------------------------------------------------
+A sweep of the 20 tester codes took 641 iterations, but the same 20 steps with the code held took 94.
+So the cost of a code step is the selects flipping through the buffer, latch and driver chain, one
+stage after another, and neither the tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), itl4, rshunt
+nor device bypass changed the count by more than a tenth. The static benches keep one step a code.

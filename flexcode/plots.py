@@ -39,3 +39,27 @@ def linearity(path, before, after, title):
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
+
+
+def spectrum(path, halves, title):
+    """Spectrum of the model's multitone record with RSD and with binary coding, in dB of the mean carrier."""
+    from flexcode import model
+
+    figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    codes = model.multitone()
+    for name, color in (("binary", "tab:orange"), ("rsd", "tab:blue")):
+        record = model.output(codes, halves, name)
+        power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+        reference = np.mean(power[list(model.ACTIVE)])
+        bins = np.arange(16, 176)
+        label = f"{name.upper() if name == 'rsd' else name}, MTPR {model.mtpr_db(record):.1f} dB"
+        axes.plot(bins, 10 * np.log10(power[bins] / reference + 1e-12), ".", markersize=2.5, color=color, label=label)
+    axes.set_xlabel("bin (of 1024 points)")
+    axes.set_ylabel("power (dB of mean carrier)")
+    axes.set_ylim(-90, 5)
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)

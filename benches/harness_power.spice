@@ -1,0 +1,73 @@
+* FlexCode bench harness for clocked runs, with the coder as the flow's routed kit cells
+
+* supplies, with the bench drivers on their own so that the macro draws only avdd, dvdd and iref
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+Vbench bench 0 {vdd}
+Iref avdd iref 125u
+
+* clock at 100 MS/s rising at 0, reset released in the first low phase
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+Vrst rst_src 0 pwl(0 0 7.5n 0 7.6n {vdd})
+Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
+Xdrive_rst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
+
+* code bits; each deck defines the sources code7_src ... code0_src
+Xdrive_code7 code7_src 0 0 bench bench code7 sky130_fd_sc_hd__buf_2
+Xdrive_code6 code6_src 0 0 bench bench code6 sky130_fd_sc_hd__buf_2
+Xdrive_code5 code5_src 0 0 bench bench code5 sky130_fd_sc_hd__buf_2
+Xdrive_code4 code4_src 0 0 bench bench code4 sky130_fd_sc_hd__buf_2
+Xdrive_code3 code3_src 0 0 bench bench code3 sky130_fd_sc_hd__buf_2
+Xdrive_code2 code2_src 0 0 bench bench code2 sky130_fd_sc_hd__buf_2
+Xdrive_code1 code1_src 0 0 bench bench code1 sky130_fd_sc_hd__buf_2
+Xdrive_code0 code0_src 0 0 bench bench code0 sky130_fd_sc_hd__buf_2
+
+* trim codes, mid code unless the deck sets them after this file
+.param trim_1a=16 trim_1b=16 trim_2a=16 trim_2b=16 trim_3a=16 trim_3b=16
+Vtrim_1a4 trim_1a4_src 0 {vdd*(floor(trim_1a/16)-2*floor(trim_1a/32))}
+Vtrim_1a3 trim_1a3_src 0 {vdd*(floor(trim_1a/8)-2*floor(trim_1a/16))}
+Vtrim_1a2 trim_1a2_src 0 {vdd*(floor(trim_1a/4)-2*floor(trim_1a/8))}
+Vtrim_1a1 trim_1a1_src 0 {vdd*(floor(trim_1a/2)-2*floor(trim_1a/4))}
+Vtrim_1a0 trim_1a0_src 0 {vdd*(floor(trim_1a/1)-2*floor(trim_1a/2))}
+Vtrim_1b4 trim_1b4_src 0 {vdd*(floor(trim_1b/16)-2*floor(trim_1b/32))}
+Vtrim_1b3 trim_1b3_src 0 {vdd*(floor(trim_1b/8)-2*floor(trim_1b/16))}
+Vtrim_1b2 trim_1b2_src 0 {vdd*(floor(trim_1b/4)-2*floor(trim_1b/8))}
+Vtrim_1b1 trim_1b1_src 0 {vdd*(floor(trim_1b/2)-2*floor(trim_1b/4))}
+Vtrim_1b0 trim_1b0_src 0 {vdd*(floor(trim_1b/1)-2*floor(trim_1b/2))}
+Vtrim_2a4 trim_2a4_src 0 {vdd*(floor(trim_2a/16)-2*floor(trim_2a/32))}
+Vtrim_2a3 trim_2a3_src 0 {vdd*(floor(trim_2a/8)-2*floor(trim_2a/16))}
+Vtrim_2a2 trim_2a2_src 0 {vdd*(floor(trim_2a/4)-2*floor(trim_2a/8))}
+Vtrim_2a1 trim_2a1_src 0 {vdd*(floor(trim_2a/2)-2*floor(trim_2a/4))}
+Vtrim_2a0 trim_2a0_src 0 {vdd*(floor(trim_2a/1)-2*floor(trim_2a/2))}
+Vtrim_2b4 trim_2b4_src 0 {vdd*(floor(trim_2b/16)-2*floor(trim_2b/32))}
+Vtrim_2b3 trim_2b3_src 0 {vdd*(floor(trim_2b/8)-2*floor(trim_2b/16))}
+Vtrim_2b2 trim_2b2_src 0 {vdd*(floor(trim_2b/4)-2*floor(trim_2b/8))}
+Vtrim_2b1 trim_2b1_src 0 {vdd*(floor(trim_2b/2)-2*floor(trim_2b/4))}
+Vtrim_2b0 trim_2b0_src 0 {vdd*(floor(trim_2b/1)-2*floor(trim_2b/2))}
+Vtrim_3a4 trim_3a4_src 0 {vdd*(floor(trim_3a/16)-2*floor(trim_3a/32))}
+Vtrim_3a3 trim_3a3_src 0 {vdd*(floor(trim_3a/8)-2*floor(trim_3a/16))}
+Vtrim_3a2 trim_3a2_src 0 {vdd*(floor(trim_3a/4)-2*floor(trim_3a/8))}
+Vtrim_3a1 trim_3a1_src 0 {vdd*(floor(trim_3a/2)-2*floor(trim_3a/4))}
+Vtrim_3a0 trim_3a0_src 0 {vdd*(floor(trim_3a/1)-2*floor(trim_3a/2))}
+Vtrim_3b4 trim_3b4_src 0 {vdd*(floor(trim_3b/16)-2*floor(trim_3b/32))}
+Vtrim_3b3 trim_3b3_src 0 {vdd*(floor(trim_3b/8)-2*floor(trim_3b/16))}
+Vtrim_3b2 trim_3b2_src 0 {vdd*(floor(trim_3b/4)-2*floor(trim_3b/8))}
+Vtrim_3b1 trim_3b1_src 0 {vdd*(floor(trim_3b/2)-2*floor(trim_3b/4))}
+Vtrim_3b0 trim_3b0_src 0 {vdd*(floor(trim_3b/1)-2*floor(trim_3b/2))}
+.include $ROOT/benches/trim_drivers.spice
+
+* Coder from build/flow/rsd_coder.spice, in the port order that flow/run.sh checks. Its ground
+* and supply are the macro's vss and dvdd.
+Xcoder clk code0 code1 code2 code3 code4 code5 code6 code7 rst_n
++ sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
++ sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 0 dvdd rsd_coder
+
+* rest of the macro and output loads
+Xcore sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
++ sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 clk
++ trim_1a4 trim_1a3 trim_1a2 trim_1a1 trim_1a0 trim_1b4 trim_1b3 trim_1b2 trim_1b1 trim_1b0
++ trim_2a4 trim_2a3 trim_2a2 trim_2a1 trim_2a0 trim_2b4 trim_2b3 trim_2b2 trim_2b1 trim_2b0
++ trim_3a4 trim_3a3 trim_3a2 trim_3a1 trim_3a0 trim_3b4 trim_3b3 trim_3b2 trim_3b1 trim_3b0
++ iref outp outn avdd dvdd 0 flexcode_core
+Cload_p outp 0 2p
+Cload_n outn 0 2p

@@ -1,0 +1,349 @@
+FlexCode datasheet
+==================
+
+FlexCode is an 8-bit, 100 MS/s current-steering transmit DAC macro in SKY130 for an OFDM wireline
+transmitter. It takes a binary code on every rising clock edge and steers a binary-weighted NMOS
+current array into two 50 ohm loads to avdd, which sit inside the macro. The chip supplies a
+125 uA reference current and the six 5-bit trim codes that a production tester writes once.
+
+Design
+------
+
+Stage j of eight weighs 2^(8-j) u, with u = 15.625 uA, and is built as two equal halves, a and b.
+The coder turns the code m into one signed digit S_j in {-1, 0, +1} per stage. With r_1 = 2m - 255,
+stages 1 to 7 take S_j = +1 for r_j >= 128, -1 for r_j <= -128 and 0 otherwise, and pass
+r_(j+1) = 2 r_j - 256 S_j on. Stage 8 takes the sign of its residue, which is always +128 or -128.
+A stage at +1 sends both halves to outp and a stage at -1 sends both to outn. A stage at 0 holds
+half a on outp and half b on outn, so it adds no differential current and does not switch. The
+differential current is u (2m - 255) for every code, exactly as with binary coding.
+
+The point of this coding is that the large stages stay parked while the signal is small. Stages 1
+to 3 all sit at 0 for codes 112 to 143, and stage 1, whose halves carry 1 mA each, moves only when
+the code leaves 64 to 191. Crossing mid-scale from code 127 to 128 moves only the two halves of
+stage 8, where binary coding would switch every stage. The heaviest one-code steps are 63/64 and
+191/192, where a half of stage 1 moves against a half of each of stages 2 to 7.
+
+Each half is a set of cascoded unit sources, with its own latch driver and nfet_01v8_lvt switch
+pair. The code is registered on a rising clk edge and the selects on the next one. The drivers are
+latches that are open while clk is low, so every switch moves on the falling edge that follows,
+1.5 cycles after the code was sampled.
+
+The halves of stages 1 to 3 carry a 5-bit trim DAC each, which supplies the last two units of the
+half at mid code 16 and moves it in steps of u/8 (0 to 31/8 u). A tester sets the six codes once
+at 27 C and 1.8 V, and they are then held over supply and temperature.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 22 46
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - code7 ... code0
+     - input
+     - CMOS, dvdd
+     - Sample code, code7 the most significant bit. Code 0 gives the lowest v_d and code 255 the highest.
+   * - clk
+     - input
+     - CMOS, dvdd
+     - 100 MHz sample clock. The code is sampled on the rising edge and the output moves on a falling edge.
+   * - rst_n
+     - input
+     - CMOS, dvdd
+     - Asynchronous reset, active low. It sets the coder to the selects of code 128.
+   * - trim_1a4 ... trim_1a0, trim_1b4 ... trim_1b0
+     - input
+     - CMOS, avdd, static
+     - Trim codes of halves 1a and 1b, bit 4 the most significant. Mid code is 16.
+   * - trim_2a4 ... trim_2a0, trim_2b4 ... trim_2b0
+     - input
+     - CMOS, avdd, static
+     - Trim codes of halves 2a and 2b.
+   * - trim_3a4 ... trim_3a0, trim_3b4 ... trim_3b0
+     - input
+     - CMOS, avdd, static
+     - Trim codes of halves 3a and 3b.
+   * - iref
+     - input
+     - current, 0.718 to 0.804 V
+     - Reference current of 125 uA, which the bias mirror sinks to vss.
+   * - outp
+     - output
+     - avdd less 0 to 199 mV
+     - Output with its 50 ohm load to avdd. It falls as the code rises.
+   * - outn
+     - output
+     - avdd less 0 to 199 mV
+     - Output with its 50 ohm load to avdd. It rises as the code rises.
+   * - avdd
+     - supply
+     - 1.62 to 1.98 V
+     - Bias, source array, trim DACs and output loads.
+   * - dvdd
+     - supply
+     - 1.62 to 1.98 V
+     - Coder, select buffers, clock buffer and switch drivers.
+   * - vss
+     - ground
+     - 0 V
+     - Ground of both supplies and of the array.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - range
+   * - avdd and dvdd
+     - 1.62 to 1.98 V
+   * - temperature
+     - -40 to 105 C
+   * - sample rate
+     - 100 MS/s, clk at 50 % duty cycle
+   * - iref
+     - 125 uA into the pin, from the chip's reference
+   * - iref pin voltage
+     - 0.718 to 0.804 V
+   * - output load
+     - 2 pF from each output to vss, as on every bench
+
+The iref pin sits on the bias node vb, so the reference must deliver its current at the pin
+voltage above. The range is what the array_dc block bench measured at the three corners and the
+four crossings of process, supply, temperature and passives, with 0.718 V at ff_hot and 0.804 V
+at ss_cold (Corners and crossings, section Bias, array and trim DACs). Every bench ran avdd and
+dvdd at the same voltage.
+
+Output
+------
+
+The differential output is v_d = v(outn) - v(outp) = R (I_p - I_n), where I_p and I_n are the
+currents that the array draws through the outp and outn loads and R is 50 ohm. With the nominal R,
+one code moves v_d by 1.5625 mV (each output by 0.78 mV), and v_d runs from -199 mV at code 0 to
++199 mV at code 255. Note that v(outp) - v(outn) falls as the code rises. The loads are parallel
+res_high_po resistors, so the full scale follows their sheet resistance over the res corners. The
+total array current is 255 u = 3.984 mA at every code, and each output swings between avdd and
+199 mV below it.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - edge
+   * - code sampled
+     - clk rising, cycle n
+   * - selects updated
+     - clk rising, cycle n+1
+   * - switches move
+     - clk falling after cycle n+1, so the latency is 1.5 cycles
+   * - latches close
+     - clk rising, cycle n+2
+
+Code and rst_n must change between 0.5 ns and 5.0 ns after a rising clk edge, which are the input
+delays that the coder's constraints give the flow. Inside the macro the latches close on the
+edge that launches the next selects, so the hold margin is set on purpose. The coder's selects
+must not change until 0.8 ns after a rising edge, and they must settle 2 ns before the falling
+edge. The latches close within 0.3 ns of the rising edge at ff_hot, which leaves 0.5 ns. The
+coder's setup and hold slack rows below hold both limits at the slow and fast corners with a 5 %
+derate. Because the falling edge moves the switches, the clock's high phase must stay near half
+the period.
+
+Trim procedure
+--------------
+
+The tester trims the six halves of stages 1 to 3 in two passes at 27 C with avdd and dvdd at
+1.8 V and 125 uA into iref. Each measurement is the settled v_d with the code held. The trim bench
+reads the same levels as operating points of the whole macro, with the latches held open (clk low)
+and the selects set from the coding reference.
+
+Two codes isolate half h when their select bits differ in that half alone. For stage j, two codes
+that differ only in code bit 7 - j isolate half ja when code7 is 0 and half jb when code7 is 1. For
+example, codes 32 and 96 differ only in half 1a, codes 192 and 224 only in half 2b, and codes 64
+and 80 only in half 3a. Each half has 64 such pairs, and the tester uses the first, the middle and
+the last in code order. With codes 0 and 255 these are 20 codes: 0, 16, 32, 63, 64, 80, 95, 96,
+111, 127, 128, 144, 160, 191, 192, 208, 223, 224, 239 and 255.
+
+#. Set all six trim codes to 16 and read v_d at the 20 codes.
+#. Solve by least squares for seven steps of v_d: each trimmed half's step (v_d at the upper code
+   of a pair less v_d at the lower code) and the step of the ten untrimmed halves together. The
+   full-scale step, v_d at 255 less v_d at 0, counts as the sum of all seven.
+#. The ten untrimmed halves hold 31 units, so their step over 31 is the step of one unit u. A
+   trimmed half's error e is its step in units less its nominal 64, 32 or 16 units.
+#. Write code 16 - round(8 e) to each half, clipped to 0 to 31, since one trim step is u/8. For
+   example, a half 1b that reads 0.45 u high gets code 16 - round(3.6) = 12.
+#. Read the 20 codes again with each half at its written code, at the code below it and at the
+   code above it, and solve for the six errors each time as in steps 2 and 3. The six halves are
+   stepped together, because a trim DAC adds current to its own half alone.
+#. For each half, take the measured code with the smallest error magnitude and its nearest
+   measured neighbour. The difference of their errors over the difference of their codes is the
+   local step, and the next code is the best code less its error over that step. Where the error
+   does not rise with the code, the best code stays.
+#. Where a half's next code, or a code beside it, has not been measured yet, repeat steps 5 and 6
+   around the next code, at most three times in all.
+#. Write to each half the measured code with the smallest error magnitude. The codes then stay
+   fixed at every supply and temperature.
+
+The second pass never relies on the nominal step. In the first cut the 16 to 15 step of the trim
+DAC drifted with process, and a one-pass routine made three of 21 draws worse (Design review,
+item R9).
+
+Results
+-------
+
+The figures come from ``signoff run signoff/flexcode.toml`` on commit FILL. The corners are tt
+(1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res
+and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at each corner.
+Trimmed rows use the procedure above, with the codes held while the bench moves to the corner.
+In the source column, extracted layout is the extracted source array with every other block as a
+transistor schematic with estimated wire loads, and model is the error model with its parameters
+taken from the macro at the same corner and draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - ramp tracking, 52 codes (LSB)
+     - at most 1
+     - FILL
+     - tt only
+     - tt only
+     - extracted layout
+   * - sine tracking, 48 samples (LSB)
+     - at most 1
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - INL after trim, worst of 10 draws (LSB)
+     - at most 1
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - DNL after trim, worst of 10 draws (LSB, stretch)
+     - at most 0.3
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - array current over supply and temperature (mA)
+     - 3.825 to 4.139
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - full-scale settling (ns)
+     - at most 8
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - clock to output, full-scale step (ns)
+     - none
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - glitch impulse, worst transition (pV.s)
+     - at most 10
+     - FILL
+     - FILL
+     - FILL
+     - extracted layout
+   * - power, coder included (mW)
+     - at most 20
+     - FILL
+     - tt only
+     - tt only
+     - extracted layout
+   * - MTPR, lowest of 10 draws (dB)
+     - at least 38
+     - FILL
+     - FILL
+     - FILL
+     - model
+   * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
+     - at least 6
+     - FILL
+     - FILL
+     - FILL
+     - model
+   * - model agreement, 33 codes (LSB)
+     - at most 0.25
+     - FILL
+     - FILL
+     - FILL
+     - model and extracted layout
+   * - coder bench (failures)
+     - 0
+     - FILL
+     - no corners
+     - no corners
+     - RTL
+   * - coder reset (unknown outputs)
+     - 0
+     - FILL
+     - no corners
+     - no corners
+     - RTL
+   * - coder setup slack, slow and fast corners (ns)
+     - at least 0
+     - FILL
+     - no corners
+     - no corners
+     - routed coder
+   * - coder hold slack, slow and fast corners (ns)
+     - at least 0
+     - FILL
+     - no corners
+     - no corners
+     - routed coder
+   * - coder route violations
+     - 0
+     - FILL
+     - no corners
+     - no corners
+     - routed coder
+
+Figures
+-------
+
+The first three figures are written by ``python3 doc/plots.py build/signoff/flexcode/spec`` from
+the run named in the results. Each names its corner and draw in its title, and the run folders it
+read in its PNG text. The layout view is written by the array's layout script from the drawn
+array.
+
+.. figure:: transfer_inl_tt.png
+
+   Transfer after trim and INL before and after trim, from the trim bench's draw with the worst
+   trimmed INL at tt.
+
+.. figure:: step_glitch.png
+
+   Full-scale step from code 0 to 255 and back at tt, and the worst one-code transition of the
+   glitch bench at the corner where the glitch impulse was largest. The shaded span is the 10 ns
+   over which the impulse is integrated.
+
+.. figure:: mtpr_spectrum.png
+
+   Spectrum of the model's multitone record with RSD and with binary coding, on the tt draw with
+   the lowest MTPR. The missing carriers are every fourth bin from 35 to 159.
+
+.. figure:: source_array_layout.png
+
+   The drawn source array, 136.6 x 99.0 um: 242 units and two half-size cells on a 16 x 16 grid
+   inside a ring of dummies.

@@ -1,0 +1,121 @@
+"""Error model of the FlexCode array: settled halves plus the error area of every half that moves."""
+
+import math
+
+import numpy as np
+
+from flexcode import coding
+
+HALVES = tuple(f"{stage}{side}" for side in "ab" for stage in range(1, coding.STAGES + 1))
+PERIOD = 10e-9
+UNIT = 15.625e-6
+
+# multitone record
+POINTS = 1024
+FIRST_BIN = 32
+LAST_BIN = 159
+MISSING = tuple(range(35, LAST_BIN + 1, 4))
+ACTIVE = tuple(k for k in range(FIRST_BIN, LAST_BIN + 1) if k not in MISSING)
+PHASE_SEED = 2026
+MIDSCALE = 127.5
+RMS_CODES = MIDSCALE / 6
+
+
+class ModelError(ValueError):
+    """A parameter of the model is missing, garbled or out of its range."""
+
+
+class Halves:
+    """Current I_h (A), switching delay less the mean d_h (s) and glitch charge q_h (C) of the 16 halves."""
+
+    def __init__(self, current, delay, charge):
+        self.current = _vector(current, "current")
+        self.delay = _vector(delay, "delay")
+        self.charge = _vector(charge, "charge")
+        if np.any(self.current <= 0):
+            raise ModelError("every half current must be positive")
+        if abs(np.mean(self.delay)) > 1e-15:
+            raise ModelError(f"the delays must have zero mean, not {np.mean(self.delay):.3g} s")
+
+    @classmethod
+    def from_table(cls, table):
+        """Halves from a mapping {half: {"current": ..., "delay": ..., "charge": ...}} of all 16 halves."""
+        if set(table) != set(HALVES):
+            missing, extra = sorted(set(HALVES) - set(table)), sorted(set(table) - set(HALVES))
+            raise ModelError(f"halves missing {missing}, unknown {extra}")
+        columns = {}
+        for name in ("current", "delay", "charge"):
+            try:
+                columns[name] = [table[half][name] for half in HALVES]
+            except (KeyError, TypeError):
+                raise ModelError(f"a half has no {name}") from None
+        return cls(**columns)
+
+    @classmethod
+    def ideal(cls, unit=UNIT):
+        current = [coding.HALF_UNITS[stage] * unit for stage in range(coding.STAGES)] * 2
+        return cls(current, np.zeros(16), np.zeros(16))
+
+
+def _vector(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
+    if array.shape != (len(HALVES),):
+        raise ModelError(f"{name} needs {len(HALVES)} values, one a half, not shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return array
+
+
+def steering(codes, coding_name="rsd"):
+    """s_h[n] for each code: +1 where half h is on outp, -1 where it is on outn, a halves first."""
+    select = {"rsd": coding.selects, "binary": coding.binary_selects}[coding_name]
+    rows = []
+    for code in codes:
+        a, b = select(int(code))
+        rows.append([2 * bit - 1 for bit in a + b])
+    return np.array(rows, dtype=float)
+
+
+def settled(s, halves):
+    """y[n] = sum over h of s_h[n] I_h."""
+    return s @ halves.current
+
+
+def error_area(s, halves):
+    """A[n] = sum over h of -(s_h[n] - s_h[n-1]) I_h d_h + |s_h[n] - s_h[n-1]| / 2 q_h, over a periodic record."""
+    moved = s - np.roll(s, 1, axis=0)
+    return -moved @ (halves.current * halves.delay) + np.abs(moved) / 2 @ halves.charge
+
+
+def output(codes, halves, coding_name="rsd"):
+    """The record of the output current, y[n] + A[n] / T."""
+    s = steering(codes, coding_name)
+    return settled(s, halves) + error_area(s, halves) / PERIOD
+
+
+def multitone(seed=PHASE_SEED):
+    """Codes of the 1024-point record: 96 carriers with phases from the seed, rms one sixth of full scale."""
+    phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, len(ACTIVE))
+    n = np.arange(POINTS)
+    wave = sum(np.cos(2 * math.pi * k * n / POINTS + phase) for k, phase in zip(ACTIVE, phases))
+    wave *= RMS_CODES / np.sqrt(np.mean(wave ** 2))
+    return np.clip(np.round(MIDSCALE + wave), 0, 255).astype(int)
+
+
+def mtpr_db(record):
+    """Mean power of the active bins over the mean power of the missing bins."""
+    record = np.asarray(record, dtype=float)
+    if record.shape != (POINTS,) or not np.all(np.isfinite(record)):
+        raise ModelError(f"the record needs {POINTS} finite points")
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    missing = np.mean(power[list(MISSING)])
+    if missing <= 0:
+        return math.inf
+    return 10 * math.log10(np.mean(power[list(ACTIVE)]) / missing)
+
+
+def mtpr(halves, coding_name="rsd", seed=PHASE_SEED):
+    return mtpr_db(output(multitone(seed), halves, coding_name))

@@ -1,0 +1,121 @@
+"""Parsing and exit status of the coder bench, on hand-written outputs."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "coder.py"
+
+spec = importlib.util.spec_from_file_location("coder_bench", SCRIPT)
+coder = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(coder)
+
+# stand-ins for the tools; vvp prints the case named for its testbench
+FAKE_IVERILOG = "#!/bin/sh\nexit 0\n"
+FAKE_VVP = """#!/bin/sh
+case "$2" in
+    coder_bench_tb.vvp) /bin/cat "$BENCH_CASE" ;;
+    *) /bin/cat "$RESET_CASE" ;;
+esac
+exit "${VVP_STATUS:-0}"
+"""
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_good_outputs_give_their_counts():
+    assert coder.parse_bench(case("coder_bench_good.txt")) == 2
+    assert coder.parse_reset(case("coder_reset_good.txt")) == 1
+
+
+@pytest.mark.parametrize("name", ["coder_bench_garbled.txt", "coder_bench_no_summary.txt"])
+def test_bad_bench_outputs_raise(name):
+    with pytest.raises(coder.BenchError):
+        coder.parse_bench(case(name))
+
+
+@pytest.mark.parametrize("name", ["coder_reset_garbled.txt", "coder_reset_no_summary.txt"])
+def test_bad_reset_outputs_raise(name):
+    with pytest.raises(coder.BenchError):
+        coder.parse_reset(case(name))
+
+
+def test_counts_that_do_not_add_up_raise():
+    good = case("coder_bench_good.txt")
+    for bad in [good.replace("summary checks 4236 failures 2", "summary checks 4236 failures 0"),
+                good.replace("stream checks 2300 failures 1", "stream checks 2300 failures 0"),
+                good.replace("section latency checks 768 failures 0\n", ""),
+                good.replace("codes checks 1030", "codes checks 100"),
+                good + "\n", ""]:
+        with pytest.raises(coder.BenchError):
+            coder.parse_bench(bad)
+    good = case("coder_reset_good.txt")
+    for bad in [good.replace("points 34 unknown_bits 1", "points 34 unknown_bits 0"),
+                good.replace("start running_z unknown_bits 2\n", ""),
+                good.replace("bits=1", "bits=0"), ""]:
+        with pytest.raises(coder.BenchError):
+            coder.parse_reset(bad)
+
+
+def test_table_holds_every_code(tmp_path):
+    coder.write_table(tmp_path / "table.mem")
+    lines = (tmp_path / "table.mem").read_text().splitlines()
+    assert len(lines) == 257
+    assert lines[1 + 128] == "1111111100000001"
+
+
+def run_bench(tmp_path, bench_case, reset_case="coder_reset_good.txt", status=0, tools=True):
+    tools_folder = tmp_path / "tools"
+    tools_folder.mkdir()
+    if tools:
+        for name, text in [("iverilog", FAKE_IVERILOG), ("vvp", FAKE_VVP)]:
+            (tools_folder / name).write_text(text)
+            (tools_folder / name).chmod(0o755)
+    # the real tools are in /usr/bin too, so PATH holds the stand-ins alone
+    environment = {"PATH": str(tools_folder), "PYTHONPATH": str(ROOT),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "BENCH_CASE": str(CASES / bench_case),
+                   "RESET_CASE": str(CASES / reset_case), "VVP_STATUS": str(status)}
+    return subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_bench_prints_both_figures(tmp_path):
+    result = run_bench(tmp_path, "coder_bench_good.txt")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["failures = 2", "unknown_outputs = 1"]
+
+
+@pytest.mark.parametrize("bench_case, reset_case", [
+    ("coder_bench_garbled.txt", "coder_reset_good.txt"),
+    ("coder_bench_no_summary.txt", "coder_reset_good.txt"),
+    ("coder_bench_good.txt", "coder_reset_garbled.txt"),
+    ("coder_bench_good.txt", "coder_reset_no_summary.txt"),
+])
+def test_bench_exits_non_zero_on_bad_output(tmp_path, bench_case, reset_case):
+    result = run_bench(tmp_path, bench_case, reset_case)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+def test_bench_exits_non_zero_when_vvp_fails(tmp_path):
+    assert run_bench(tmp_path, "coder_bench_good.txt", status=1).returncode != 0
+
+
+def test_bench_exits_non_zero_without_tools(tmp_path):
+    assert run_bench(tmp_path, "coder_bench_good.txt", tools=False).returncode != 0
+
+
+def test_bench_exits_non_zero_without_run_folder():
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment["PYTHONPATH"] = str(ROOT)
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
