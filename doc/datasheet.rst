@@ -195,11 +195,40 @@ The second pass never relies on the nominal step. In the first cut the 16 to 15 
 DAC drifted with process, and a one-pass routine made three of 21 draws worse (Design review,
 item R9).
 
+Error model
+-----------
+
+Records too long for a transistor run, such as the multitone record behind MTPR, use the error
+model (flexcode/model.py). With s_h[n] = +1 while half h is on outp and -1 while it is on outn, the
+settled output is y[n] = sum over h of s_h[n] I_h. A half that moves at sample n adds the error area
+A_h[n] = -(s_h[n] - s_h[n-1]) I_h d_h + |s_h[n] - s_h[n-1]| / 2 q_h, where d_h is its switching
+delay less the mean of the sixteen (positive when late) and q_h its glitch charge. The record is
+y[n] + sum of A_h[n] / T with T = 10 ns. For example, half 1a at 1 mA moving 20 ps late from outn
+to outp gives -40 fC. Binary coding uses the same halves with a_j = b_j.
+
+The model bench takes every parameter from the whole macro at the corner and draw of the run. The
+macro is loaded with a 0 V source between each switch pair and each output, so one operating point
+gives all sixteen half currents. The tester's routine runs at 27 C and 1.8 V on the model's settled
+output, with the half currents read at each trial code, and writes the trim codes. On the two tt
+draws compared while building it, these were exactly the codes that the routine wrote from
+transistor sweeps of the 20 codes, and each draw costs a few operating points instead of some
+hundred. At the corner, I_h is read at code 128, and one clocked run moves every half from
+outn to outp and back with the selects 1 ns after the rising edge. Each move's error area against
+an ideal step at the falling clock edge gives E_up = -2 I_h d_h + q_h and E_down = 2 I_h d_h + q_h,
+from which d_h and q_h follow. The agreement bench holds the settled model against the
+transistors' output current at codes 0, 8, ... 248 and 255.
+
+MTPR uses a 1024-point record with carriers in bins 32 to 159 and every fourth bin (35, 39, ... 159)
+left empty, 96 active and 32 missing. The phases come from a fixed seed, the rms is one sixth of peak
+differential full scale (21.25 codes about mid-scale), and MTPR is the mean power of the active bins
+over that of the missing bins. Ideal halves give 45.5 dB on this record, which is the 8-bit
+quantization floor that both codings share.
+
 Results
 -------
 
-The figures come from ``signoff run signoff/flexcode.toml`` on commit FILL. The corners are tt
-(1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res
+The figures come from ``signoff run signoff/flexcode.toml`` in the CI run (``bash .ci/run`` on a
+clean clone) of commit bf3aacd, which ended SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res
 and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at each corner.
 Trimmed rows use the procedure above, with the codes held while the bench moves to the corner.
 In the source column, extracted layout is the extracted source array with every other block as a
@@ -218,114 +247,129 @@ taken from the macro at the same corner and draw.
      - source
    * - ramp tracking, 52 codes (LSB)
      - at most 1
-     - FILL
+     - 0.027
      - tt only
      - tt only
      - extracted layout
    * - sine tracking, 48 samples (LSB)
      - at most 1
-     - FILL
-     - FILL
-     - FILL
+     - 0.057
+     - 0.057
+     - 0.107
      - extracted layout
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
-     - FILL
-     - FILL
-     - FILL
+     - 0.218
+     - 0.241
+     - 0.170
      - extracted layout
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
-     - FILL
-     - FILL
-     - FILL
+     - 0.205
+     - 0.235
+     - 0.223
      - extracted layout
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
-     - FILL
-     - FILL
-     - FILL
+     - 3.998 to 4.003
+     - 3.997 to 4.002
+     - 4.003 to 4.008
      - extracted layout
    * - full-scale settling (ns)
      - at most 8
-     - FILL
-     - FILL
-     - FILL
+     - 1.14
+     - 1.43
+     - 0.96
      - extracted layout
    * - clock to output, full-scale step (ns)
      - none
-     - FILL
-     - FILL
-     - FILL
+     - 0.47
+     - 0.65
+     - 0.39
      - extracted layout
    * - glitch impulse, worst transition (pV.s)
      - at most 10
-     - FILL
-     - FILL
-     - FILL
+     - 1.18
+     - 1.95
+     - 1.10
      - extracted layout
    * - power, coder included (mW)
      - at most 20
-     - FILL
+     - 8.84
      - tt only
      - tt only
      - extracted layout
    * - MTPR, lowest of 10 draws (dB)
      - at least 38
-     - FILL
-     - FILL
-     - FILL
+     - 45.13
+     - 45.06
+     - 45.10
      - model
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
-     - FILL
-     - FILL
-     - FILL
+     - -0.09
+     - -0.12
+     - -0.31
      - model
    * - model agreement, 33 codes (LSB)
      - at most 0.25
-     - FILL
-     - FILL
-     - FILL
+     - 0.0011
+     - 0.0014
+     - 0.0010
      - model and extracted layout
    * - coder bench (failures)
      - 0
-     - FILL
+     - 0
      - no corners
      - no corners
      - RTL
    * - coder reset (unknown outputs)
      - 0
-     - FILL
+     - 0
      - no corners
      - no corners
      - RTL
    * - coder setup slack, slow and fast corners (ns)
      - at least 0
-     - FILL
+     - 0.252
      - no corners
      - no corners
      - routed coder
    * - coder hold slack, slow and fast corners (ns)
      - at least 0
-     - FILL
+     - 0.011
      - no corners
      - no corners
      - routed coder
    * - coder route violations
      - 0
-     - FILL
+     - 0
      - no corners
      - no corners
      - routed coder
+
+The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.31 to 0.70 dB,
+because both codings sit on the same quantization floor of the record (45.5 dB with ideal halves),
+and the macro's static and switching errors after trim add little to it (MTPR 45.06 to 45.67 dB).
+The largest switching delay less the mean was 177 ps, on a stage 8 half of 7.8 uA, and the largest
+glitch charge 18 fC. The failure notes record the three runs behind this.
+
+Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB, DNL 0.198 to 0.223
+LSB). Over the same draws the untrimmed INL, derived from each trimmed sweep and the six halves'
+steps at mid code, ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to 0.64 LSB.
+
+Power is 7.60 mW from avdd (iref included) and 1.25 mW from dvdd, of which the coder as routed
+kit cells draws about 0.24 mW. The transistor netlist of the coder carries no wire capacitance,
+so its share may read a little low. The coder's hold slack of 0.011 ns is thin, because the select
+window asks for at most about 3.4 times the fast corner's delay at the slow corner (Design review,
+item R13).
 
 Figures
 -------
 
 The first three figures are written by ``python3 doc/plots.py build/signoff/flexcode/spec`` from
 the run named in the results. Each names its corner and draw in its title, and the run folders it
-read in its PNG text. The layout view is written by the array's layout script from the drawn
-array.
+read in its PNG text. The layout view is written by ``layout/png.py`` from the drawn array.
 
 .. figure:: transfer_inl_tt.png
 

@@ -131,3 +131,27 @@ single corners. Those findings follow the same form.
        follows the falling gate, and the clock buffer is buf_16.
      - The switch_tran block bench prints skew_ps over all sixteen halves and delay_max_ns at every
        corner and crossing (doc/corners.rst), and glitch_impulse holds the whole macro.
+   * - R13
+     - The selects must hold until 0.8 ns after the rising edge at the fast corner and settle within
+       3 ns of it at the slow corner, with a 5 % derate, so a path may be at most about 3.4 times
+       slower at ss_n40C_1v60 than at ff_100C_1v95. The kit's gates run 2.5 to 3.2 times slower
+       there and its flops 3.0 to 4.2 (a set flop into 14 fF, 1.34 ns against 0.33 ns). The stock
+       hold repair left all sixteen selects about 0.25 ns short.
+     - medium
+     - The flow keeps set flops out of synthesis (a reset flop between inverters takes their
+       place), buffers each select port with dlygate4sd3_1 and leaves the inputs unbuffered. The
+       window itself is unchanged. Its hold slack is thin (about 0.01 ns), and a faster flop or
+       a tighter latch close would widen it.
+     - coder_hold_slack and coder_setup_slack, from OpenSTA on the routed coder at each corner.
+   * - R14
+     - Block simulations of the drivers and pairs in their own deck draw their mismatch in another
+       order than the macro, so the model would not be on the agreement bench's draw. And with the
+       tester's routine on transistor sweeps, a model draw cost about 44 s of CPU, so the 30 draws
+       of mtpr and the 30 of its planted fault put make check near 165 CPU minutes.
+     - high
+     - The model's parameters come from the macro itself, with a 0 V source between each pair and
+       each output, so they share its draw. The tester's routine runs on the model's settled output
+       with the half currents read at each trial code, one operating point a measurement. A draw
+       now costs 12 to 22 s.
+     - model_agreement at every corner (at most 0.0014 LSB in the CI run of commit bf3aacd), and
+       the CPU time that .ci/run prints (122.3 minutes in that run).

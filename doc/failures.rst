@@ -153,11 +153,26 @@ Switching areas moved with the time step
 The model bench reads each half's switching from the areas of its two moves. With a 0.5 ns step
 ceiling the down move of half 1a read 815.7 fC against 792.5 fC at 0.1 ns, and the small halves'
 glitch charge changed sign, because the trapezoid rule had too few points on the settling tail. The
-run uses 0.1 ns, where it agrees with 0.2 ns within 4 fC on half 1a, for 7.6 s of CPU.
+run uses 0.2 ns, which agrees with 0.1 ns within 4 fC on half 1a and within 1.5 fC on the glitch
+charge of every half, for 7.1 s of CPU against 7.6 s. These figures come from the switching run
+alone at tt with no mismatch, at the three ceilings, while the model bench was built.
 
 Each code step costs some twenty Newton iterations
 --------------------------------------------------
-A sweep of the 20 tester codes took 641 iterations, but the same 20 steps with the code held took 94.
+In sweeps of the sensed macro at tt with no mismatch, run while the model bench was built, the 20
+tester codes took 641 iterations, but the same 20 steps with the code held took 94.
 So the cost of a code step is the selects flipping through the buffer, latch and driver chain, one
 stage after another, and neither the tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), itl4, rshunt
 nor device bypass changed the count by more than a tenth. The static benches keep one step a code.
+
+RSD gain short of its 6 dB stretch
+----------------------------------
+RSD and binary coding give the same codes to the same halves, so both records carry the same
+8-bit quantization noise, 45.5 dB below the carriers with ideal halves. The gain can only come from
+error power that binary coding adds on top of that floor, and 6 dB would need binary's extra error
+to be three times the quantization noise. Three runs in the CI run of commit bf3aacd, each over the
+same 30 draws, show how far off that is. With the trimmed halves and their measured switching, the
+gain was -0.31 to 0.70 dB. With the switching terms left out, it was -0.36 to 0.75 dB, so the
+switching adds almost nothing. With every trim DAC back at mid code it was -0.58 to 1.89 dB, where
+RSD itself fell to 44.4 dB at worst. A coarser array or slower switches would raise the gain only by
+making binary coding worse, and the row stays unmet with its best figure, 0.70 dB (ff_hot sample 3).

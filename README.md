@@ -22,65 +22,70 @@ edge after that, 1.5 cycles after the code was sampled.
 
 ## Results
 
-The source array is drawn and extracted, and every macro bench below simulates the extracted array
-with the other blocks as transistor schematics. The figures below come from the CI run of this step
-(`bash .ci/run` on a clean clone of commit 6db9073, whose `signoff run signoff/flexcode.toml`
-ended SIGNOFF OPEN with every built row met). Trimmed rows use the tester routine at 27 C and
-1.8 V, with the trim held while the bench moves to the corner. The table names the three rows that
-the specification holds on the extracted array.
+The source array is drawn and extracted, and every macro bench simulates the extracted array with
+the other blocks as transistor schematics. The coder runs in d_cosim in the clocked benches and as
+the flow's routed kit cells in the power bench. The figures below come from the CI run of this
+step (`bash .ci/run` on a clean clone of commit bf3aacd), in which `signoff run` ended SIGNOFF PASS
+on both configurations. The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
+the tester's trim procedure, the error model and the same results with their plots.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ramp tracking, 52 codes (LSB) | at most 1 | 0.027 | not run | not run |
 | sine tracking, 48 samples (LSB) | at most 1 | 0.057 | 0.057 | 0.107 |
-| INL after trim, worst of 10 draws, held on the extracted array (LSB) | at most 1 | 0.218 | 0.241 | 0.170 |
+| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.218 | 0.241 | 0.170 |
 | DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.205 | 0.235 | 0.223 |
 | array current over supply and temperature (mA) | 3.825 to 4.139 | 3.998 to 4.003 | 3.997 to 4.002 | 4.003 to 4.008 |
-| full-scale settling, held on the extracted array (ns) | at most 8 | 1.14 | 1.43 | 0.96 |
-| clock to output, step bench (ns) | none | 0.47 | 0.65 | 0.39 |
-| glitch impulse, held on the extracted array (pV.s) | at most 10 | 1.18 | 1.95 | 1.10 |
-| power, coder left out (mW) | at most 20 | 8.60 | not run | not run |
-| MTPR, model agreement, coder bench and flow rows | | not built | | |
+| full-scale settling (ns) | at most 8 | 1.14 | 1.43 | 0.96 |
+| glitch impulse (pV.s) | at most 10 | 1.18 | 1.95 | 1.10 |
+| power, coder included (mW) | at most 20 | 8.84 | not run | not run |
+| MTPR, lowest of 10 draws, model (dB) | at least 38 | 45.13 | 45.06 | 45.10 |
+| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.09 | -0.12 | -0.31 |
+| model agreement, 33 codes (LSB) | at most 0.25 | 0.0011 | 0.0014 | 0.0010 |
+| coder bench failures, reset test unknown outputs | 0 | 0, 0 | | |
+| coder setup and hold slack, slow and fast corners (ns) | at least 0 | 0.252, 0.011 | | |
+| coder route violations | 0 | 0 | | |
 
-The untrimmed INL of the same draws ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to
-0.64 LSB, both derived from the trimmed sweep and each top-three half's step at mid code, measured
-at the corner. Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB and DNL
-0.198 to 0.223 LSB). Its stage 1 halves were trimmed four steps above mid code at 27 C, the highest code
-of any draw, and the cause of the loss at 105 C has not been traced yet.
+The RSD gain, a stretch row, is not met: both codings share the record's 8-bit quantization floor,
+and the best draw gave 0.70 dB (doc/failures.rst). The planted faults were all caught: half 4a's
+swapped pair gave a ramp error of 12.96 LSB, the stage 2 drivers clocked through an inverter gave
+MTPR of 10.1 to 26.4 dB over the 30 draws, the residue passed as 2r - 128 S gave 3695 coder bench
+failures, and the unit moved from half 1a to 1b failed the array's LVS. Under the stage 2 fault the
+operating points also see stage 2 stuck, because its latches hold while clk is low, so the fault
+moves the model's currents and trim as well as its delays (stage 2 moves about 3.6 ns early).
 
-The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error in
-Magic's full rules or the kit's KLayout deck, an LVS match of 488 devices, and an array current of
-3.997 to 4.001 mA over supply and temperature at all three corners, with the bias and the six trim
-DACs at mid code as schematics (the tool notes their 59 devices as in no layout) and every half's
-drain held at 0.8 V. The array is 136.6 x 99.0 um. Its 242 units and two half-size cells sit on a
-16 x 16 grid inside a ring of dummies, every half of two units or more is centred on the array in
-both directions, each b half mirrors its a half, and halves 1a and 1b interleave on a checkerboard.
-The extraction keeps every unit as its own device (no m), so each unit has its own mismatch draw.
+The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error, an
+LVS match of 488 devices, and the array current within its locked row at all three corners. The
+array is 136.6 x 99.0 um, and its extraction keeps every unit as its own device (no m), so each unit
+has its own mismatch draw.
 
 ![source array layout](doc/source_array_layout.png)
 
-The whole of `make check` took 114.4 CPU minutes (user plus sys) and 22 minutes on 8 cores in that
-run. One trim draw took 50 s of CPU at tt run alone (`signoff sim signoff/flexcode.toml trim
---corner tt --samples 0`, this step). With eight runs sharing the machine in that CI run, the tt
-draws took 89 to 112 s of wall time each and the ss_cold draws up to 150 s. The block benches at
-the four crossings of process, supply, temperature and passives are in doc/corners.rst.
+The whole of `make check` took 122.3 CPU minutes (user plus sys) and 21 minutes on 8 cores in that
+run. With eight runs sharing the machine, each trim draw took 74 to 111 s, each model draw 12 to
+22 s, each current run 19 to 35 s, each agreement run 13 to 16 s, sine 312 to 322 s a corner,
+glitch 314 to 327 s, step 91 to 96 s, ramp 307 s and power 291 s of wall time, and the three
+planted faults 290 s together. The flow took 62 s of CPU. The block benches at the four crossings
+of process, supply, temperature and passives are in doc/corners.rst.
 
-The ramp at tt from the same run, as `make sim` plots it:
+The ramp at tt, as `make sim` plots it:
 
 ![52-code ramp at tt](doc/ramp_tt.png)
 
-The rows that are not built yet, and every figure still short of its budget, are listed in
-signoff/pending.
+Every figure still short of its limit is listed in signoff/pending.
 
 ## Using it
 
 The build needs the SKY130 kit under PDK_ROOT, ngspice, xschem, Icarus Verilog, Magic, Netgen,
-KLayout and the project's sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
+KLayout, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Yosys, OpenSTA and the project's
+sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells, builds the coder and the layout, plays the 52-code ramp through the whole macro at tt, prints the tracking error and writes build/ramp.png |
 | `make layout` | draws the source array with Magic into build/layout/source_array.gds |
+| `make flow` | runs the coder through the stock OpenROAD flow on sky130hd into build/flow, with its routed netlist in kit cells |
+| `make plots` | writes the datasheet's plots from the last `signoff run` of the macro |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
 | `make crossings` | runs the block benches at the four crossing corners of benches/crossings.toml, outside CI |
 
@@ -95,7 +100,8 @@ time and prints the pending list.
 | spice/ | source_array.spice (the array's schematic), flexcode.spice (top level with loads and wire estimates), coder.spice (d_cosim wrapper) |
 | layout/ | source_array.tcl (the Magic script that draws the array), png.py (writes doc/source_array_layout.png) |
 | rtl/ | rsd_coder.sv and its d_cosim wrapper |
+| flow/ | the coder's OpenROAD configuration, constraint.sdc and run.sh |
 | benches/ | whole-macro benches, block benches, the array's own bench and the crossing corners |
-| flexcode/ | coding reference, measurements, trim routine, bench helpers |
+| flexcode/ | coding reference, measurements, trim routine, error model, bench helpers |
 | signoff/ | flexcode.limits.toml and source_array.limits.toml (locked copies), flexcode.toml, source_array.toml, pending |
-| doc/ | design review table, design failures, corners and crossings |
+| doc/ | datasheet and its plot generator, design review table, design failures, corners and crossings |
