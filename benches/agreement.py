@@ -12,7 +12,7 @@ codes, first, measured = macro.tester_trim(settled_model=True)
 macro.set_conditions(run.vdd, run.temp)
 
 # the model's halves come from one operating point, the transistors' output from a sweep of the 33 codes
-halves = model.Halves(macro.half_currents(), np.zeros(16), np.zeros(16))
+halves = model.Halves.static(macro.half_currents())
 macro.levels(bench.AGREEMENT_CODES)
 transistors = np.array([macro.output_current[code] for code in bench.AGREEMENT_CODES])
 predicted = model.settled(model.steering(bench.AGREEMENT_CODES), halves)

@@ -2,9 +2,8 @@
 
 import resource
 
-import numpy as np
-
 from flexcode import bench, model, ngspice, plots, trim
+
 
 def cpu():
     usage = resource.getrusage(resource.RUSAGE_SELF)
@@ -33,13 +32,10 @@ for index, half in enumerate(model.HALVES):
           f"  {up * 1e15:7.2f}  {down * 1e15:7.2f}")
 
 # the parameters as read, for plots
-with open(run.folder / "halves.txt", "w") as table:
-    table.write("# half current_A delay_s charge_C\n")
-    for index, half in enumerate(model.HALVES):
-        table.write(f"{half} {current[index]:.6e} {delay[index]:.6e} {charge[index]:.6e}\n")
+halves.write(run.folder / "halves.txt")
 
 # the same draw with the dynamic terms left out, and with every trim DAC back at mid code
-static = model.Halves(current, np.zeros(16), np.zeros(16))
+static = model.Halves.static(current)
 rsd, binary = model.mtpr(halves), model.mtpr(halves, "binary")
 print(f"static halves only: rsd {model.mtpr(static):.2f} dB, binary {model.mtpr(static, 'binary'):.2f} dB")
 macro.set_trims(dict.fromkeys(trim.TRIMMED, trim.TRIM_MID))

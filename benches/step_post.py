@@ -7,12 +7,9 @@ import numpy as np
 
 from flexcode import bench, measure
 
-# codes 0, 255, 0 are sampled at 40, 80 and 120 ns in the sequence of moving edges
-STEPS = (3, 7)
-
 folder = Path(os.environ["SIGNOFF_DIR"])
-time, v_d, edges = bench.clocked_record(folder / "step.txt", 12, float(os.environ["SIGNOFF_VDD"]))
-steps = [(edges[index], edges[index + 4]) for index in STEPS]
+time, v_d, edges = bench.clocked_record(folder / "step.txt", bench.STEP_CODES, float(os.environ["SIGNOFF_VDD"]))
+steps = [(edges[index], edges[index + 4]) for index in bench.STEP_EDGES]
 settle, worst = measure.worst_settling(time, v_d, steps)
 
 delays = []

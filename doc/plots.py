@@ -22,12 +22,6 @@ FIGSIZE = (6.4, 3.4)
 DPI = 100
 CORNER = "tt"
 
-# The step bench's two full-scale steps and the glitch bench's settled window, as their post scripts
-# read them. The worst glitch found here must match the glitch bench's own log, so a change in its
-# post script stops this one.
-STEP_CODES = 12
-STEPS = (3, 7)
-GLITCH_SETTLED = (6e-9, 9.5e-9)
 GLITCH_SPAN = 10e-9
 
 
@@ -215,15 +209,14 @@ def step_glitch(step_folder, glitch_folder, out):
     if len(runs) != 1:
         raise PlotError(f"{step_folder} holds {len(runs)} runs at {CORNER}, not one")
     step_run, step_sample = runs[0]
-    time, v_d, edges = bench.clocked_record(step_run / "step.txt", STEP_CODES, deck_supply(step_run))
+    time, v_d, edges = bench.clocked_record(step_run / "step.txt", bench.STEP_CODES, deck_supply(step_run))
     settle = figure(step_run, "settle_ns", ("post.log", "run.log"))
 
     glitch_run, logged, corners = worst_glitch_run(glitch_folder)
     codes, judged = bench.glitch_codes()
     glitch_time, glitch_v, glitch_edges = bench.clocked_record(glitch_run / "glitch.txt", len(codes),
                                                                deck_supply(glitch_run))
-    transitions = [(glitch_edges[index], glitch_edges[index] + GLITCH_SETTLED[0],
-                    glitch_edges[index] + GLITCH_SETTLED[1]) for index in judged]
+    transitions = bench.glitch_transitions(glitch_edges, judged)
     area, worst = measure.worst_glitch(glitch_time, glitch_v, transitions, GLITCH_SPAN)
     index = judged[worst]
     moved = (codes[index - 1], codes[index])
@@ -234,9 +227,9 @@ def step_glitch(step_folder, glitch_folder, out):
                         f"the bench logged {named[0]} to {named[1]} at {logged:.4f} pV.s")
 
     fig, (left, right) = plt.subplots(1, 2, figsize=FIGSIZE)
-    shown = time > edges[STEPS[0]] - 10e-9
+    shown = time > edges[bench.STEP_EDGES[0]] - 10e-9
     left.plot(time[shown] * 1e9, v_d[shown] * 1e3, linewidth=0.8, color="tab:blue")
-    for step in STEPS:
+    for step in bench.STEP_EDGES:
         left.axvline(edges[step] * 1e9, color="tab:gray", linewidth=0.6, linestyle="--")
     left.set_xlabel("time (ns)")
     left.set_ylabel("v(outn) - v(outp) (mV)")
@@ -264,22 +257,11 @@ def step_glitch(step_folder, glitch_folder, out):
 
 # multitone spectrum
 
-def read_halves(path):
-    rows = table(path, 4)
-    found = {}
-    for number, (half, *words) in enumerate(rows, start=2):
-        if half in found:
-            raise PlotError(f"{path} line {number}: half {half} appears twice")
-        current, delay, charge = numbers(path, words, number)
-        found[half] = {"current": current, "delay": delay, "charge": charge}
-    return model.Halves.from_table(found)
-
-
 def mtpr_spectrum(folder, out):
     runs = draws(folder, CORNER)
     mtpr = {path: figure(path, "mtpr_db") for path, _ in runs}
     path, sample = min(runs, key=lambda pair: mtpr[pair[0]])
-    halves = read_halves(path / "halves.txt")
+    halves = model.Halves.read(path / "halves.txt")
     recomputed = model.mtpr(halves)
     if abs(recomputed - mtpr[path]) > 0.002:
         raise PlotError(f"{path}: halves.txt gives MTPR {recomputed:.3f} dB, the log {mtpr[path]:.3f} dB")

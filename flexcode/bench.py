@@ -136,6 +136,19 @@ def clocked_record(path, count, vdd):
     return time, v_d, np.array(moving)
 
 
+# step bench: codes 0, 255, 0 are sampled at 40, 80 and 120 ns in its sequence of moving edges
+STEP_CODES = 12
+STEP_EDGES = (3, 7)
+
+# glitch bench: the settled level after each transition is read over this window from its edge
+GLITCH_SETTLED = (6e-9, 9.5e-9)
+
+
+def glitch_transitions(edges, judged):
+    """(edge, start, stop) of each judged transition of the glitch bench, for measure.worst_glitch()."""
+    return [(edges[index], edges[index] + GLITCH_SETTLED[0], edges[index] + GLITCH_SETTLED[1]) for index in judged]
+
+
 def glitch_codes():
     """Code sequence of the glitch bench: m, m + 1, m for each one-code step that moves a half of stages 1 to 3.
 
@@ -350,7 +363,7 @@ class Macro:
         def measure_at(codes):
             self.set_trims(codes)
             if settled_model:
-                halves = model.Halves(self.half_currents(), np.zeros(16), np.zeros(16))
+                halves = model.Halves.static(self.half_currents())
                 return dict(zip(trim.tester_codes(), LOAD_OHMS * model.settled(steering, halves)))
             return self.levels(trim.tester_codes())
 
@@ -358,7 +371,7 @@ class Macro:
         self.set_trims(codes)
         return codes, first, measured
 
-    def switching(self, step=None):
+    def switching(self):
         """Every half moved from outn to outp and back by the clocked macro at the present conditions.
 
         Returns, by half, the error areas E_up and E_down (C) of the two moves against an ideal step at the
@@ -374,7 +387,7 @@ class Macro:
         self.session.command("alter @vstart[pwl] = [ " + " ".join(f"{t:.4g} {v:g}" for t, v in start) + " ]")
         self.session.command("option method=trap maxord=2 trtol=7")
         self.session.command("save clk " + " ".join(self.SENSES))
-        self.session.command(f"tran {step or SWITCH_STEP:g} {SWITCH_STOP:g}")
+        self.session.command(f"tran {SWITCH_STEP:g} {SWITCH_STOP:g}")
         time, clk = self.session.vector("time"), self.session.vector("clk")
 
         # Each window opens as the selects change, so a half that moves early counts, and closes as the

@@ -1,6 +1,7 @@
 """Error model of the FlexCode array: settled halves plus the error area of every half that moves."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 
@@ -52,9 +53,33 @@ class Halves:
         return cls(**columns)
 
     @classmethod
+    def static(cls, current):
+        """Halves that switch with no delay and no glitch."""
+        return cls(current, np.zeros(len(HALVES)), np.zeros(len(HALVES)))
+
+    @classmethod
     def ideal(cls, unit=UNIT):
-        current = [coding.HALF_UNITS[stage] * unit for stage in range(coding.STAGES)] * 2
-        return cls(current, np.zeros(16), np.zeros(16))
+        return cls.static([coding.HALF_UNITS[stage] * unit for stage in range(coding.STAGES)] * 2)
+
+    def write(self, path):
+        """The parameters as a table, one half a line, which read() takes back."""
+        lines = ["# half current_A delay_s charge_C"]
+        for half, current, delay, charge in zip(HALVES, self.current, self.delay, self.charge):
+            lines.append(f"{half} {current:.6e} {delay:.6e} {charge:.6e}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    @classmethod
+    def read(cls, path):
+        lines = Path(path).read_text().splitlines()
+        if not lines or not lines[0].startswith("#"):
+            raise ModelError(f"{path} does not begin with a '#' header line")
+        table = {}
+        for number, line in enumerate(lines[1:], start=2):
+            words = line.split()
+            if len(words) != 4 or words[0] in table:
+                raise ModelError(f"{path} line {number} is not one new half and three numbers: {line!r}")
+            table[words[0]] = dict(zip(("current", "delay", "charge"), words[1:]))
+        return cls.from_table(table)
 
 
 def _vector(values, name):
@@ -105,12 +130,17 @@ def multitone(seed=PHASE_SEED):
     return np.clip(np.round(MIDSCALE + wave), 0, 255).astype(int)
 
 
-def mtpr_db(record):
-    """Mean power of the active bins over the mean power of the missing bins."""
+def power_spectrum(record):
+    """Power in each bin of the record, its mean taken out."""
     record = np.asarray(record, dtype=float)
     if record.shape != (POINTS,) or not np.all(np.isfinite(record)):
         raise ModelError(f"the record needs {POINTS} finite points")
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    return np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+
+def mtpr_db(record):
+    """Mean power of the active bins over the mean power of the missing bins."""
+    power = power_spectrum(record)
     missing = np.mean(power[list(MISSING)])
     if missing <= 0:
         return math.inf

@@ -6,6 +6,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from flexcode import model  # noqa: E402
 from flexcode.measure import READ_WINDOWS  # noqa: E402
 
 
@@ -43,13 +44,11 @@ def linearity(path, before, after, title):
 
 def spectrum(path, halves, title):
     """Spectrum of the model's multitone record with RSD and with binary coding, in dB of the mean carrier."""
-    from flexcode import model
-
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
     codes = model.multitone()
     for name, color in (("binary", "tab:orange"), ("rsd", "tab:blue")):
         record = model.output(codes, halves, name)
-        power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+        power = model.power_spectrum(record)
         reference = np.mean(power[list(model.ACTIVE)])
         bins = np.arange(16, 176)
         label = f"{name.upper() if name == 'rsd' else name}, MTPR {model.mtpr_db(record):.1f} dB"

@@ -133,3 +133,17 @@ def test_sense_sources_go_on_every_pair():
         assert f"Vsense_n{half} sn_{half} outn 0" in sensed
     with pytest.raises(SystemExit):
         bench.sensed(text.replace("Xsw_3b", "Xswitch_3b"))
+
+
+def test_halves_table_reads_back(tmp_path):
+    halves = mismatched()
+    halves.write(tmp_path / "halves.txt")
+    again = model.Halves.read(tmp_path / "halves.txt")
+    assert np.allclose(again.current, halves.current, rtol=1e-6, atol=0)
+    lines = (tmp_path / "halves.txt").read_text().splitlines()
+    (tmp_path / "twice.txt").write_text("\n".join(lines + [lines[1]]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.Halves.read(tmp_path / "twice.txt")
+    (tmp_path / "garbled.txt").write_text("\n".join(lines[:3] + [lines[3] + " extra"] + lines[4:]) + "\n")
+    with pytest.raises(model.ModelError):
+        model.Halves.read(tmp_path / "garbled.txt")
