@@ -170,10 +170,7 @@ def transfer_inl(folder, out):
     left.set_xlabel("code")
     left.set_ylabel("v(outn) - v(outp) (mV)")
     left.set_title("transfer after trim", fontsize=9)
-    right.plot(codes, inl_before, linewidth=0.8, color="tab:gray", label="before trim")
-    right.plot(codes, inl_after, linewidth=0.8, color="tab:blue", label="after trim")
-    right.set_xlabel("code")
-    right.set_ylabel("INL (LSB)")
+    plots.inl_curves(right, inl_before, inl_after)
     right.set_title(f"INL, {inl[path]:.3f} LSB after trim", fontsize=9)
     right.legend(fontsize=7)
     for axes in (left, right):

@@ -10,6 +10,16 @@ from flexcode import model  # noqa: E402
 from flexcode.measure import READ_WINDOWS  # noqa: E402
 
 
+def _finish(figure, axes, path, title, **legend):
+    """Title, grid and legend of a one-axes plot, then the PNG."""
+    axes.set_title(title)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, **legend)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def record(path, time, v_d, edges, values, title):
     """v_d over the record, with the two readings of each code marked."""
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -19,27 +29,23 @@ def record(path, time, v_d, edges, values, title):
                   color=("tab:orange", "tab:green")[column], label=f"read {start * 1e9:g} to {stop * 1e9:g} ns")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title(title)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _finish(figure, axes, path, title, loc="upper left")
+
+
+def inl_curves(axes, before, after):
+    """INL over the 256 codes before and after trim, on given axes."""
+    codes = np.arange(256)
+    axes.plot(codes, before, linewidth=0.8, color="tab:gray", label="before trim")
+    axes.plot(codes, after, linewidth=0.8, color="tab:blue", label="after trim")
+    axes.set_xlabel("code")
+    axes.set_ylabel("INL (LSB)")
 
 
 def linearity(path, before, after, title):
     """INL over the 256 codes before and after trim."""
     figure, axes = plt.subplots(figsize=(6.4, 3.2), dpi=100)
-    axes.plot(np.arange(256), before, linewidth=0.8, color="tab:gray", label="before trim")
-    axes.plot(np.arange(256), after, linewidth=0.8, color="tab:blue", label="after trim")
-    axes.set_xlabel("code")
-    axes.set_ylabel("INL (LSB)")
-    axes.set_title(title)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    inl_curves(axes, before, after)
+    _finish(figure, axes, path, title)
 
 
 def spectrum(path, halves, title):
@@ -56,9 +62,4 @@ def spectrum(path, halves, title):
     axes.set_xlabel("bin (of 1024 points)")
     axes.set_ylabel("power (dB of mean carrier)")
     axes.set_ylim(-90, 5)
-    axes.set_title(title)
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="lower left")
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
+    _finish(figure, axes, path, title, loc="lower left")

@@ -5,6 +5,8 @@ module coder_reset_tb;
 
     localparam real HALF = 5.0;
     localparam real PROBE = 0.1;
+    // reset moves this long into a clk phase, clear of both edges
+    localparam real OFFSET = 2.3;
     localparam int CASES = 3;
 
     // one coder per case, each from power-up
@@ -73,6 +75,27 @@ module coder_reset_tb;
         #(HALF - PROBE) clk[index] = 1'b0;
     endtask
 
+    // whole clk periods, low phase first, with nothing read
+    task automatic free_run(input int index, input int periods);
+        for (int period = 0; period < periods; period++) begin
+            #(HALF) clk[index] = 1'b1;
+            #(HALF) clk[index] = 1'b0;
+        end
+    endtask
+
+    // Reset released OFFSET into a low phase, then a known code. The code must be in place before
+    // the first edge after release, because that edge loads it while the selects still show the
+    // reset code.
+    task automatic release_and_refill(input int index, input logic [7:0] value);
+        #(OFFSET) rst_n[index] = 1'b1;
+        #(PROBE) check(index, "release");
+        code[index] = value;
+        #(HALF - OFFSET - 2 * PROBE) clk[index] = 1'b1;
+        #(PROBE) check(index, "first_after");
+        #(HALF - PROBE) clk[index] = 1'b0;
+        for (int period = 0; period < 3; period++) cycle(index, "refill", 0.0);
+    endtask
+
     initial begin
         $timeformat(-9, 1, "ns", 0);
 
@@ -93,44 +116,23 @@ module coder_reset_tb;
         #(20.0) check(STOPPED, "idle");
 
         // clk running on an unknown code, reset in the low phase
-        for (int index = 0; index < 3; index++) begin
-            #(HALF) clk[RUNNING_X] = 1'b1;
-            #(HALF) clk[RUNNING_X] = 1'b0;
-        end
-        #(2.3) show_start(RUNNING_X);
+        free_run(RUNNING_X, 3);
+        #(OFFSET) show_start(RUNNING_X);
         rst_n[RUNNING_X] = 1'b0;
         #(PROBE) check(RUNNING_X, "assert");
-        cycle(RUNNING_X, "held", 2.3 + PROBE);
-        for (int index = 0; index < 2; index++) cycle(RUNNING_X, "held", 0.0);
-
-        // A known code must be in place before the first edge after release, because
-        // that edge loads it while the selects still show the reset code.
-        #(2.3) rst_n[RUNNING_X] = 1'b1;
-        #(PROBE) check(RUNNING_X, "release");
-        code[RUNNING_X] = 8'd77;
-        #(HALF - 2.3 - 2 * PROBE) clk[RUNNING_X] = 1'b1;
-        #(PROBE) check(RUNNING_X, "first_after");
-        #(HALF - PROBE) clk[RUNNING_X] = 1'b0;
-        for (int index = 0; index < 3; index++) cycle(RUNNING_X, "refill", 0.0);
+        cycle(RUNNING_X, "held", OFFSET + PROBE);
+        for (int period = 0; period < 2; period++) cycle(RUNNING_X, "held", 0.0);
+        release_and_refill(RUNNING_X, 8'd77);
 
         // clk running on an undriven code, reset in the high phase
-        for (int index = 0; index < 3; index++) begin
-            #(HALF) clk[RUNNING_Z] = 1'b1;
-            #(HALF) clk[RUNNING_Z] = 1'b0;
-        end
+        free_run(RUNNING_Z, 3);
         #(HALF) clk[RUNNING_Z] = 1'b1;
-        #(2.3) show_start(RUNNING_Z);
+        #(OFFSET) show_start(RUNNING_Z);
         rst_n[RUNNING_Z] = 1'b0;
         #(PROBE) check(RUNNING_Z, "assert");
-        #(HALF - 2.3 - PROBE) clk[RUNNING_Z] = 1'b0;
-        for (int index = 0; index < 3; index++) cycle(RUNNING_Z, "held", 0.0);
-        #(2.3) rst_n[RUNNING_Z] = 1'b1;
-        #(PROBE) check(RUNNING_Z, "release");
-        code[RUNNING_Z] = 8'd200;
-        #(HALF - 2.3 - 2 * PROBE) clk[RUNNING_Z] = 1'b1;
-        #(PROBE) check(RUNNING_Z, "first_after");
-        #(HALF - PROBE) clk[RUNNING_Z] = 1'b0;
-        for (int index = 0; index < 3; index++) cycle(RUNNING_Z, "refill", 0.0);
+        #(HALF - OFFSET - PROBE) clk[RUNNING_Z] = 1'b0;
+        for (int period = 0; period < 3; period++) cycle(RUNNING_Z, "held", 0.0);
+        release_and_refill(RUNNING_Z, 8'd200);
 
         $display("summary points %0d unknown_bits %0d", points, unknown_bits);
         $finish(0);
