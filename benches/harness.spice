@@ -12,7 +12,8 @@ Vrst rst_src 0 pwl(0 0 7.5n 0 7.6n {vdd})
 Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
 Xdrive_rst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
 
-* code bits; each deck defines the sources code7_src ... code0_src
+* code bits and the mode pin; each deck defines the sources code7_src ... code0_src and binary_src
+Xdrive_binary binary_src 0 0 bench bench binary sky130_fd_sc_hd__buf_2
 Xdrive_code7 code7_src 0 0 bench bench code7 sky130_fd_sc_hd__buf_2
 Xdrive_code6 code6_src 0 0 bench bench code6 sky130_fd_sc_hd__buf_2
 Xdrive_code5 code5_src 0 0 bench bench code5 sky130_fd_sc_hd__buf_2
@@ -57,7 +58,7 @@ Vtrim_3b0 trim_3b0_src 0 {vdd*(floor(trim_3b/1)-2*floor(trim_3b/2))}
 .include $ROOT/benches/trim_drivers.spice
 
 * macro and output loads
-Xdut code7 code6 code5 code4 code3 code2 code1 code0 clk rst_n
+Xdut code7 code6 code5 code4 code3 code2 code1 code0 clk rst_n binary
 + trim_1a4 trim_1a3 trim_1a2 trim_1a1 trim_1a0 trim_1b4 trim_1b3 trim_1b2 trim_1b1 trim_1b0
 + trim_2a4 trim_2a3 trim_2a2 trim_2a1 trim_2a0 trim_2b4 trim_2b3 trim_2b2 trim_2b1 trim_2b0
 + trim_3a4 trim_3a3 trim_3a2 trim_3a1 trim_3a0 trim_3b4 trim_3b3 trim_3b2 trim_3b1 trim_3b0

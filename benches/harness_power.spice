@@ -12,7 +12,8 @@ Vrst rst_src 0 pwl(0 0 7.5n 0 7.6n {vdd})
 Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
 Xdrive_rst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
 
-* code bits; each deck defines the sources code7_src ... code0_src
+* code bits and the mode pin; each deck defines the sources code7_src ... code0_src and binary_src
+Xdrive_binary binary_src 0 0 bench bench binary sky130_fd_sc_hd__buf_2
 Xdrive_code7 code7_src 0 0 bench bench code7 sky130_fd_sc_hd__buf_2
 Xdrive_code6 code6_src 0 0 bench bench code6 sky130_fd_sc_hd__buf_2
 Xdrive_code5 code5_src 0 0 bench bench code5 sky130_fd_sc_hd__buf_2
@@ -58,7 +59,7 @@ Vtrim_3b0 trim_3b0_src 0 {vdd*(floor(trim_3b/1)-2*floor(trim_3b/2))}
 
 * Coder from build/flow/rsd_coder.spice, in the port order that flow/run.sh checks. Its ground
 * and supply are the macro's vss and dvdd.
-Xcoder clk code0 code1 code2 code3 code4 code5 code6 code7 rst_n
+Xcoder binary clk code0 code1 code2 code3 code4 code5 code6 code7 rst_n
 + sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
 + sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 0 dvdd rsd_coder
 

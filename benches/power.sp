@@ -12,6 +12,7 @@ Vcode3 code3_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 Vcode2 code2_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 Vcode1 code1_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 Vcode0 code0_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
+Vbinary binary_src 0 0
 
 .control
 set num_threads=1

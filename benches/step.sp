@@ -11,6 +11,7 @@ Vcode3 code3_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
 Vcode2 code2_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
 Vcode1 code1_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
 Vcode0 code0_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
+Vbinary binary_src 0 0
 
 .control
 set num_threads=1

@@ -66,18 +66,22 @@ def trim_params(codes):
 
 # clocked runs
 
-def code_sources(codes):
-    """PWL sources for the code bits. Code k is set half a cycle ahead of the rising edge that samples it."""
-    bits = np.array([[(code >> bit) & 1 for bit in range(STAGES)] for code in codes])
+def code_sources(codes, modes=None):
+    """PWL sources for the code bits and the binary pin. Code k and its mode are set half a cycle ahead of the
+    rising edge that samples them. modes holds 1 for each code played in binary mode, and defaults to RSD."""
+    modes = [0] * len(codes) if modes is None else list(modes)
+    if len(modes) != len(codes) or set(modes) - {0, 1}:
+        raise ValueError("modes needs one 0 or 1 for each code")
+    levels = np.array([[(code >> bit) & 1 for bit in range(STAGES)] + [mode] for code, mode in zip(codes, modes)])
     lines = []
-    for bit in range(STAGES):
-        points = [(0.0, bits[0, bit])]
+    for column, name in enumerate([f"Vcode{bit} code{bit}_src" for bit in range(STAGES)] + ["Vbinary binary_src"]):
+        points = [(0.0, levels[0, column])]
         for index in range(1, len(codes)):
-            if bits[index, bit] != bits[index - 1, bit]:
+            if levels[index, column] != levels[index - 1, column]:
                 change = FIRST_SAMPLE + PERIOD * index - PERIOD / 2
-                points += [(change, bits[index - 1, bit]), (change + EDGE, bits[index, bit])]
+                points += [(change, levels[index - 1, column]), (change + EDGE, levels[index, column])]
         text = " ".join(f"{time:.4g} {{vdd*{level}}}" for time, level in points)
-        lines.append(f"Vcode{bit} code{bit}_src 0 pwl({text})")
+        lines.append(f"{name} 0 pwl({text})")
     return "\n".join(lines)
 
 
@@ -86,7 +90,7 @@ def moving_edges(count):
     return FIRST_SAMPLE + PERIOD * (np.arange(count) + 1.5) + EDGE / 2
 
 
-def clocked_deck(run, codes, trims, name):
+def clocked_deck(run, codes, trims, name, modes=None):
     """Deck that plays codes through the whole macro and writes outp, outn and clk."""
     stop = moving_edges(len(codes))[-1] + 11e-9
     return "\n".join([
@@ -96,7 +100,7 @@ def clocked_deck(run, codes, trims, name):
         project_text(ROOT / "spice/flexcode.spice", run.folder),
         project_text(ROOT / "benches/harness.spice", run.folder),
         trim_params(trims),
-        code_sources(codes),
+        code_sources(codes, modes),
         ".control",
         "set num_threads=1",
         f"tran 0.2n {stop:.4g}",
@@ -106,10 +110,10 @@ def clocked_deck(run, codes, trims, name):
     ])
 
 
-def run_clocked(run, codes, trims, name, minutes=20):
+def run_clocked(run, codes, trims, name, minutes=20, modes=None):
     """Run the deck in batch ngspice and return its record."""
     deck = run.folder / f"{name}.sp"
-    deck.write_text(clocked_deck(run, codes, trims, name) + "\n")
+    deck.write_text(clocked_deck(run, codes, trims, name, modes) + "\n")
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -158,11 +162,29 @@ def glitch_codes():
         before, after = coding.selects(code), coding.selects(code + 1)
         if any(before[side][stage] != after[side][stage] for side in (0, 1) for stage in range(3)):
             moving.append(code)
+    return _there_and_back(moving)
+
+
+# binary coding's heaviest one-code steps: every half moves at 127/128, stages 2 to 8 at 63/64 and 191/192
+BINARY_GLITCH_STEPS = (127, 63, 191)
+
+
+def _there_and_back(steps):
     codes, judged = [], []
-    for code in moving:
+    for code in steps:
         judged += [len(codes) + 1, len(codes) + 2]
         codes += [code, code + 1, code]
     return codes, judged
+
+
+def glitch_sequence():
+    """The glitch bench's whole record: the RSD steps of glitch_codes(), then BINARY_GLITCH_STEPS in binary mode.
+
+    Returns the codes, their modes, and the indices of the RSD and of the binary transitions to judge."""
+    codes, judged = glitch_codes()
+    binary_codes, binary_judged = _there_and_back(BINARY_GLITCH_STEPS)
+    modes = [0] * len(codes) + [1] * len(binary_codes)
+    return codes + binary_codes, modes, judged, [index + len(codes) for index in binary_judged]
 
 
 # operating points

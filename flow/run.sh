@@ -24,7 +24,7 @@ KIT_CDL="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl" \
   || { cat "$work/write_spice.log"; exit 1; }
 
 # benches/harness_power.spice instantiates the coder in this order
-expected="clk code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] rst_n"
+expected="binary clk code[0] code[1] code[2] code[3] code[4] code[5] code[6] code[7] rst_n"
 expected+=" sel_a[1] sel_a[2] sel_a[3] sel_a[4] sel_a[5] sel_a[6] sel_a[7] sel_a[8]"
 expected+=" sel_b[1] sel_b[2] sel_b[3] sel_b[4] sel_b[5] sel_b[6] sel_b[7] sel_b[8] VSS VDD"
 ports="$(awk '/^\.SUBCKT rsd_coder /{on = 1; $1 = $2 = ""; line = $0; next}
