@@ -47,7 +47,7 @@ check: test
 
 # Each block's shortest bench at the crossings of process, supply, temperature and passives, outside
 # CI. The figures are recorded in doc/corners.rst.
-CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_lowrc,ff_hot_highrc
+CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_cold
 CROSSING_BENCHES := array_dc switch_tran coder_cosim
 
 crossings: all

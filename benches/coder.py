@@ -7,14 +7,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from flexcode.coding import selects
+from flexcode.coding import binary_selects, selects
 
 ROOT = Path(__file__).resolve().parent.parent
 CODER = ROOT / "rtl" / "rsd_coder.sv"
 TESTBENCHES = ROOT / "tests" / "rtl"
 TABLE = "coder_selects.mem"
-SECTIONS = ("codes", "latency", "stream", "reset", "refill")
-CASES = ("stopped", "running_x", "running_z")
+SECTIONS = ("codes", "binary_codes", "latency", "stream", "mixed", "reset", "refill")
+CASES = ("stopped", "running_x", "running_z", "running_binary", "running_rsd")
 CODE_CHECKS = 2 * 256
 
 # a hang guard only, the two runs take about a second
@@ -22,13 +22,15 @@ TIMEOUT = 600
 
 BITS = r"[01xzXZ]{8}"
 TIME = r"time=\d+\.\dns"
-MISMATCH = re.compile(rf"mismatch (\w+) (before|after|assert|release) {TIME} code=(\d+) "
+MODE = r"mode=(rsd|binary)"
+MISMATCH = re.compile(rf"mismatch (\w+) (before|after|assert|release) {TIME} code=(\d+) {MODE} "
                       rf"output=sel_[ab] got={BITS} expected=[01]{{8}}")
-SECTION = re.compile(r"section (\w+) checks (\d+) failures (\d+)")
-BENCH_SUMMARY = re.compile(r"summary checks (\d+) failures (\d+)")
+SECTION = re.compile(r"section (\w+) checks (\d+) binary (\d+) failures (\d+)")
+BENCH_SUMMARY = re.compile(r"summary checks (\d+) binary (\d+) failures (\d+)")
 UNKNOWN = re.compile(rf"unknown (\w+) (\w+) {TIME} sel_a={BITS} sel_b={BITS} bits=(\d+)")
+WRONG = re.compile(rf"wrong (\w+) (\w+) {TIME} code=(\d+) {MODE} sel_a={BITS} sel_b={BITS} bits=(\d+)")
 START = re.compile(r"start (\w+) unknown_bits (\d+)")
-RESET_SUMMARY = re.compile(r"summary points (\d+) unknown_bits (\d+)")
+RESET_SUMMARY = re.compile(r"summary points (\d+) unknown_bits (\d+) wrong_bits (\d+)")
 
 
 class BenchError(Exception):
@@ -51,34 +53,43 @@ def parse_bench(output):
         elif match := SECTION.fullmatch(line):
             if match[1] not in SECTIONS or match[1] in sections:
                 raise BenchError(f"unknown or repeated section: {line!r}")
-            sections[match[1]] = (int(match[2]), int(match[3]))
+            sections[match[1]] = tuple(int(value) for value in match.groups()[1:])
         else:
             raise BenchError(f"unparsed line from the self-checking testbench: {line!r}")
 
     # totals must agree with the lines above them
     if set(sections) != set(SECTIONS):
         raise BenchError(f"sections missing: {sorted(set(SECTIONS) - set(sections))}")
-    for name, (checks, failures) in sections.items():
-        if checks == 0:
-            raise BenchError(f"section {name} made no checks")
+    for name, (checks, binary, failures) in sections.items():
+        if checks == 0 or binary > checks or failures > checks:
+            raise BenchError(f"section {name} counts do not fit: {sections[name]}")
         if failures != mismatches[name]:
             raise BenchError(f"section {name} counts {failures} failures but lists {mismatches[name]}")
-    if sections["codes"][0] < CODE_CHECKS:
-        raise BenchError(f"only {sections['codes'][0]} checks in section codes")
-    summary = BENCH_SUMMARY.fullmatch(lines[-1])
-    checks, failures = int(summary[1]), int(summary[2])
-    if checks != sum(value[0] for value in sections.values()) or \
-            failures != sum(value[1] for value in sections.values()):
+
+    # every code in each mode, and both modes where the mode changes
+    checks, binary, _ = sections["codes"]
+    if checks - binary < CODE_CHECKS:
+        raise BenchError(f"only {checks - binary} RSD checks in section codes")
+    if sections["binary_codes"][1] < CODE_CHECKS:
+        raise BenchError(f"only {sections['binary_codes'][1]} binary checks in section binary_codes")
+    for name in ("latency", "mixed"):
+        checks, binary, _ = sections[name]
+        if binary == 0 or binary == checks:
+            raise BenchError(f"section {name} does not check both modes")
+
+    summary = [int(value) for value in BENCH_SUMMARY.fullmatch(lines[-1]).groups()]
+    if summary != [sum(value[index] for value in sections.values()) for index in range(3)]:
         raise BenchError(f"summary does not add up: {lines[-1]!r}")
-    return failures
+    return summary[2]
 
 
 def parse_reset(output):
-    """Unknown output bits of the reset test, with every line accounted for."""
+    """Unknown and wrong output bits of the reset test, with every line accounted for."""
     lines = output.splitlines()
     if not lines or not RESET_SUMMARY.fullmatch(lines[-1]):
         raise BenchError("the reset test printed no summary line")
-    listed = 0
+    unknown_listed = 0
+    wrong_listed = 0
     started = []
 
     # the state before reset is logged, not judged
@@ -86,24 +97,28 @@ def parse_reset(output):
         if (match := START.fullmatch(line)) and match[1] in CASES:
             started.append(match[1])
         elif (match := UNKNOWN.fullmatch(line)) and match[1] in CASES and int(match[3]) > 0:
-            listed += int(match[3])
+            unknown_listed += int(match[3])
+        elif (match := WRONG.fullmatch(line)) and match[1] in CASES and int(match[5]) > 0:
+            wrong_listed += int(match[5])
         else:
             raise BenchError(f"unparsed line from the reset test: {line!r}")
 
-    summary = RESET_SUMMARY.fullmatch(lines[-1])
-    points, unknown = int(summary[1]), int(summary[2])
+    points, unknown, wrong = (int(value) for value in RESET_SUMMARY.fullmatch(lines[-1]).groups())
     if points == 0 or sorted(started) != sorted(CASES):
         raise BenchError("the reset test did not run every case")
-    if unknown != listed:
-        raise BenchError(f"reset test counts {unknown} unknown bits but lists {listed}")
-    return unknown
+    if unknown != unknown_listed or wrong != wrong_listed:
+        raise BenchError(f"reset test counts {unknown} unknown and {wrong} wrong bits but lists "
+                         f"{unknown_listed} and {wrong_listed}")
+    return unknown, wrong
 
 
 def write_table(path):
-    lines = ["// sel_a then sel_b, stage 1 first, from flexcode.coding"]
-    for code in range(256):
-        a, b = selects(code)
-        lines.append("".join(str(bit) for bit in a + b))
+    lines = ["// RSD selects of codes 0 to 255, then binary ones, sel_a then sel_b, stage 1 first,",
+             "// from flexcode.coding"]
+    for coding in (selects, binary_selects):
+        for code in range(256):
+            a, b = coding(code)
+            lines.append("".join(str(bit) for bit in a + b))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -120,11 +135,11 @@ def run(command, folder, log):
     return result.stdout
 
 
-def simulate(folder, iverilog, vvp, top, arguments=()):
-    binary = f"{top}.vvp"
-    run([iverilog, "-g2012", "-s", top, "-o", binary, str(CODER), str(TESTBENCHES / f"{top}.sv")],
+def simulate(folder, iverilog, vvp, top):
+    program = f"{top}.vvp"
+    run([iverilog, "-g2012", "-s", top, "-o", program, str(CODER), str(TESTBENCHES / f"{top}.sv")],
         folder, f"{top}.compile.log")
-    return run([vvp, "-n", binary, *arguments], folder, f"{top}.log")
+    return run([vvp, "-n", program, f"+table={TABLE}"], folder, f"{top}.log")
 
 
 def main():
@@ -139,12 +154,13 @@ def main():
 
     write_table(folder / TABLE)
     try:
-        failures = parse_bench(simulate(folder, iverilog, vvp, "coder_bench_tb", [f"+table={TABLE}"]))
-        unknown = parse_reset(simulate(folder, iverilog, vvp, "coder_reset_tb"))
+        failures = parse_bench(simulate(folder, iverilog, vvp, "coder_bench_tb"))
+        unknown, wrong = parse_reset(simulate(folder, iverilog, vvp, "coder_reset_tb"))
     except BenchError as error:
         sys.exit(f"coder bench: {error}")
 
-    print(f"failures = {failures}")
+    # a known select that the reset test finds wrong is a failure like the bench's own
+    print(f"failures = {failures + wrong}")
     print(f"unknown_outputs = {unknown}")
 
 

@@ -1,4 +1,4 @@
-"""Flow bench: slack at the slow and fast corners, and route and antenna violations of the routed coder."""
+"""Flow bench: slack of the routed coder at four libraries, and its route and antenna violations."""
 
 import os
 import re
@@ -14,8 +14,8 @@ LOGS = WORK / "logs" / "sky130hd" / "rsd_coder" / "base"
 SDC = ROOT / "flow" / "constraint.sdc"
 LIB_DIR = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
 
-# the corners of flow/config.mk
-CORNERS = {"slow": "sky130_fd_sc_hd__ss_n40C_1v60.lib", "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+# the flow's slow and fast corners (flow/config.mk), then the hot libraries at the same supplies
+LIBRARIES = ("ss_n40C_1v60", "ff_n40C_1v95", "ss_100C_1v60", "ff_100C_1v95")
 
 
 class FlowError(Exception):
@@ -28,12 +28,12 @@ def need(path):
     return path
 
 
-def corner_slacks(name, library, folder):
-    """Worst setup and hold slack at one corner, by OpenSTA on the routed netlist and its parasitics."""
+def library_slacks(name, folder):
+    """Worst setup and hold slack, each with its path, by OpenSTA on the routed netlist and its parasitics."""
     script = folder / f"flow_sta_{name}.tcl"
     log = folder / f"flow_sta_{name}.log"
     script.write_text(
-        f"read_liberty {need(LIB_DIR / library)}\n"
+        f"read_liberty {need(LIB_DIR / f'sky130_fd_sc_hd__{name}.lib')}\n"
         f"read_verilog {need(RESULTS / '6_final.v')}\n"
         "link_design rsd_coder\n"
         f"read_spef {need(RESULTS / '6_final.spef')}\n"
@@ -42,6 +42,11 @@ def corner_slacks(name, library, folder):
         "report_checks -path_delay min_max -format full_clock_expanded -digits 4\n"
         "report_worst_slack -max -digits 4\n"
         "report_worst_slack -min -digits 4\n"
+        "foreach kind {max min} {\n"
+        "  set path [lindex [find_timing_paths -path_delay $kind -sort_by_slack] 0]\n"
+        "  puts \"worst path $kind [get_property $path slack]"
+        " [get_full_name [get_property $path startpoint]] [get_full_name [get_property $path endpoint]]\"\n"
+        "}\n"
     )
     try:
         result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
@@ -49,15 +54,21 @@ def corner_slacks(name, library, folder):
         raise FlowError(f"cannot run OpenSTA: {error}") from error
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise FlowError(f"OpenSTA failed at the {name} corner, see {log}")
+        raise FlowError(f"OpenSTA failed at {name}, see {log}")
 
-    slacks = {}
+    worst = {}
     for kind in ("max", "min"):
         found = re.findall(rf"^worst slack {kind} (-?\d+\.\d+)\s*$", result.stdout, re.M)
-        if len(found) != 1:
-            raise FlowError(f"no worst {kind} slack at the {name} corner in {log}")
-        slacks[kind] = float(found[0])
-    return slacks["max"], slacks["min"]
+        paths = re.findall(rf"^worst path {kind} (-?\d+\.\d+(?:e-?\d+)?) (\S+) (\S+)\s*$", result.stdout, re.M)
+        if len(found) != 1 or len(paths) != 1:
+            raise FlowError(f"no worst {kind} slack or path at {name} in {log}")
+        slack, (path_slack, start, end) = float(found[0]), paths[0]
+
+        # the path must be the one that sets the slack
+        if abs(float(path_slack) - slack) > 1e-4:
+            raise FlowError(f"worst {kind} path at {name} has {path_slack} ns against {slack} ns, see {log}")
+        worst[kind] = (slack, start, end)
+    return worst["max"], worst["min"]
 
 
 def route_violations():
@@ -91,14 +102,17 @@ def antenna_violations():
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", WORK))
     try:
-        slacks = [corner_slacks(name, library, folder) for name, library in CORNERS.items()]
+        slacks = {name: library_slacks(name, folder) for name in LIBRARIES}
         violations = route_violations() + antenna_violations()
     except FlowError as error:
         print(f"flow bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"setup_slack_ns = {min(setup for setup, _ in slacks):.4f}")
-    print(f"hold_slack_ns = {min(hold for _, hold in slacks):.4f}")
+    for name, ((setup, setup_start, setup_end), (hold, hold_start, hold_end)) in slacks.items():
+        print(f"{name}: setup slack {setup:.4f} ns from {setup_start} to {setup_end}, "
+              f"hold slack {hold:.4f} ns from {hold_start} to {hold_end}")
+    print(f"setup_slack_ns = {min(setup[0] for setup, _ in slacks.values()):.4f}")
+    print(f"hold_slack_ns = {min(hold[0] for _, hold in slacks.values()):.4f}")
     print(f"violations = {violations}")
     return 0
 

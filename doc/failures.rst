@@ -46,8 +46,9 @@ It is W=2.1.
 
 Two ports on one bias node
 --------------------------
-iref and vcas are the same node in the bias, but xschem can't give one net two pins. A resistor
-that carries no current joins them.
+iref and vb are the same node in the bias, since the mirror's diode-connected reference units sink
+the reference current at vb, but xschem can't give one net two pins. A metal resistor that carries
+the reference current (res_generic_m1, W=1 L=1) joins them.
 
 Trim made linearity worse on three draws
 ----------------------------------------

@@ -9,9 +9,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # inputs
-# The benches set code half a cycle ahead of the edge that samples it, 5 ns after the edge before.
+# The benches set code and binary half a cycle ahead of the edge that samples them, 5 ns after the
+# edge before.
 # The hold side allows for a source clocked on the same edge, 0.5 ns from the pin.
-set data_inputs [get_ports {code[*] rst_n}]
+set data_inputs [get_ports {code[*] binary rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_input_delay -clock clk -max 5.0 $data_inputs

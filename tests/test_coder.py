@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from flexcode.coding import selects
+from flexcode.coding import binary_selects, selects
 
 ROOT = Path(__file__).resolve().parent.parent
 CODER = ROOT / "rtl" / "rsd_coder.sv"
@@ -22,7 +22,7 @@ def bits(text):
 
 
 def parse_dump(output):
-    """Split the dump into reset, per-code and asynchronous-reset readings."""
+    """Split the dump into reset, per-code (S for RSD, B for binary) and asynchronous-reset readings."""
     reset, steps, async_reset = [], [], []
     lines = output.splitlines()
     if not lines or lines[-1].strip() != "END":
@@ -31,8 +31,8 @@ def parse_dump(output):
         fields = line.split() or ["?"]
         if fields[0] == "R" and len(fields) == 3:
             reset.append((bits(fields[1]), bits(fields[2])))
-        elif fields[0] == "S" and len(fields) == 4:
-            steps.append((int(fields[1]), (bits(fields[2]), bits(fields[3]))))
+        elif fields[0] in ("S", "B") and len(fields) == 4:
+            steps.append((fields[0], int(fields[1]), (bits(fields[2]), bits(fields[3]))))
         elif fields[0] == "A" and len(fields) == 3:
             async_reset.append((bits(fields[1]), bits(fields[2])))
         else:
@@ -66,19 +66,21 @@ def test_reset_gives_code_128(dump):
     assert async_reset == [selects(RESET_CODE)]
 
 
-def test_every_code_matches_the_reference(dump):
+def test_every_code_matches_the_reference_in_both_modes(dump):
     _, steps, _ = dump
-    assert len(steps) == 512
-    assert [code for code, _ in steps] == [code for code in range(256) for _ in (0, 1)]
+    assert len(steps) == 1024
+    assert [(mode, code) for mode, code, _ in steps] == \
+        [(mode, code) for mode in "SB" for code in range(256) for _ in (0, 1)]
 
-    # one cycle after the sampling edge the previous code still shows
-    previous = RESET_CODE
-    for index in range(0, 512, 2):
-        code, early = steps[index]
-        _, settled = steps[index + 1]
-        assert early == selects(previous), f"code {code}, first cycle"
-        assert settled == selects(code), f"code {code}"
-        previous = code
+    # one cycle after the sampling edge the previous sample still shows
+    coding = {"S": selects, "B": binary_selects}
+    previous = ("S", RESET_CODE)
+    for index in range(0, 1024, 2):
+        mode, code, early = steps[index]
+        _, _, settled = steps[index + 1]
+        assert early == coding[previous[0]](previous[1]), f"{mode} code {code}, first cycle"
+        assert settled == coding[mode](code), f"{mode} code {code}"
+        previous = (mode, code)
 
 
 def test_cosim_wrapper_vector_order(tmp_path):
@@ -90,18 +92,24 @@ def test_cosim_wrapper_vector_order(tmp_path):
     for line in lines[:-1]:
         name, value = line.split()
         readings[name] = (bits(value[8:]), bits(value[:8]))
-    assert set(readings) == {"R", "E1", "E2"}
+    assert set(readings) == {"R", "E1", "E2", "E3", "E4"}
 
     # x inside a clk edge must not step the pipeline a second time
     assert readings["R"] == selects(RESET_CODE)
     assert readings["E1"] == selects(RESET_CODE)
     assert readings["E2"] == selects(63)
 
+    # the bit below clk is the mode, sampled with the code
+    assert selects(63) != binary_selects(63)
+    assert readings["E3"] == selects(63)
+    assert readings["E4"] == binary_selects(63)
+
 
 def test_parser_rejects_short_or_garbled_dumps():
-    good = "R 11111111 00000001\nS 0 00000000 00000000\nEND\n"
-    assert parse_dump(good)[1] == [(0, ((0,) * 8, (0,) * 8))]
+    good = "R 11111111 00000001\nS 0 00000000 00000000\nB 1 00000001 00000001\nEND\n"
+    assert parse_dump(good)[1] == [("S", 0, ((0,) * 8, (0,) * 8)),
+                                   ("B", 1, ((0,) * 7 + (1,), (0,) * 7 + (1,)))]
     for bad in ["", "R 11111111 00000001\n", "S 0 0000x000 00000000\nEND\n",
-                "S 0 0000000 00000000\nEND\n", "Q 1 2\nEND\n", "\nEND\n"]:
+                "S 0 0000000 00000000\nEND\n", "B 0 00000000\nEND\n", "Q 1 2\nEND\n", "\nEND\n"]:
         with pytest.raises(ValueError):
             parse_dump(bad)

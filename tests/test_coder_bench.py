@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from flexcode.coding import binary_selects, selects
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "benches" / "coder.py"
@@ -33,7 +35,7 @@ def case(name):
 
 def test_good_outputs_give_their_counts():
     assert coder.parse_bench(case("coder_bench_good.txt")) == 2
-    assert coder.parse_reset(case("coder_reset_good.txt")) == 1
+    assert coder.parse_reset(case("coder_reset_good.txt")) == (1, 2)
 
 
 @pytest.mark.parametrize("name", ["coder_bench_garbled.txt", "coder_bench_no_summary.txt"])
@@ -50,26 +52,49 @@ def test_bad_reset_outputs_raise(name):
 
 def test_counts_that_do_not_add_up_raise():
     good = case("coder_bench_good.txt")
-    for bad in [good.replace("summary checks 4236 failures 2", "summary checks 4236 failures 0"),
-                good.replace("stream checks 2300 failures 1", "stream checks 2300 failures 0"),
-                good.replace("section latency checks 768 failures 0\n", ""),
+    for bad in [good.replace("summary checks 8456 binary 2980 failures 2",
+                             "summary checks 8456 binary 2980 failures 0"),
+                good.replace("summary checks 8456 binary 2980", "summary checks 8456 binary 2979"),
+                good.replace("binary 2980 failures 2", "failures 2"),
+                good.replace("mixed checks 2300 binary 1164 failures 1", "mixed checks 2300 binary 1164 failures 0"),
+                good.replace("section latency checks 1536 binary 774 failures 0\n", ""),
+                good.replace("section stream checks", "section stream_2 checks"),
+                good + "section codes checks 1030 binary 0 failures 0\n",
                 good.replace("codes checks 1030", "codes checks 100"),
+                good.replace("codes checks 1030 binary 0", "codes checks 1030 binary 600"),
+                good.replace("binary_codes checks 1036 binary 1030", "binary_codes checks 1036 binary 500"),
+                good.replace("mixed checks 2300 binary 1164", "mixed checks 2300 binary 0"),
+                good.replace("latency checks 1536 binary 774", "latency checks 1536 binary 1536"),
+                good.replace("refill checks 108 binary 12", "refill checks 108 binary 120"),
+                good.replace("mode=binary", "mode=bin"),
+                good.replace("code=77 mode=binary ", "code=77 "),
                 good + "\n", ""]:
         with pytest.raises(coder.BenchError):
             coder.parse_bench(bad)
     good = case("coder_reset_good.txt")
-    for bad in [good.replace("points 34 unknown_bits 1", "points 34 unknown_bits 0"),
+    for bad in [good.replace("points 64 unknown_bits 1", "points 64 unknown_bits 0"),
+                good.replace("wrong_bits 2", "wrong_bits 1"),
+                good.replace(" wrong_bits 2", ""),
                 good.replace("start running_z unknown_bits 2\n", ""),
-                good.replace("bits=1", "bits=0"), ""]:
+                good.replace("start running_binary unknown_bits 0\n", ""),
+                good.replace("bits=1\n", "bits=0\n"),
+                good.replace("mode=binary", "mode=   rsd"),
+                good.replace("points 64", "points 0"), ""]:
         with pytest.raises(coder.BenchError):
             coder.parse_reset(bad)
 
 
-def test_table_holds_every_code(tmp_path):
+def test_table_holds_every_code_in_both_modes(tmp_path):
     coder.write_table(tmp_path / "table.mem")
-    lines = (tmp_path / "table.mem").read_text().splitlines()
-    assert len(lines) == 257
-    assert lines[1 + 128] == "1111111100000001"
+    lines = [line for line in (tmp_path / "table.mem").read_text().splitlines()
+             if not line.startswith("//")]
+    assert len(lines) == 512
+    assert lines[128] == "1111111100000001"
+    assert lines[256 + 128] == "1000000010000000"
+    for code in range(256):
+        for offset, coding in ((0, selects), (256, binary_selects)):
+            a, b = coding(code)
+            assert lines[offset + code] == "".join(map(str, a + b))
 
 
 def run_bench(tmp_path, bench_case, reset_case="coder_reset_good.txt", status=0, tools=True):
@@ -90,7 +115,8 @@ def run_bench(tmp_path, bench_case, reset_case="coder_reset_good.txt", status=0,
 def test_bench_prints_both_figures(tmp_path):
     result = run_bench(tmp_path, "coder_bench_good.txt")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["failures = 2", "unknown_outputs = 1"]
+    # the reset test's two wrong bits count as failures
+    assert result.stdout.splitlines() == ["failures = 4", "unknown_outputs = 1"]
 
 
 @pytest.mark.parametrize("bench_case, reset_case", [

@@ -6,8 +6,6 @@ Vbench bench 0 {vdd}
 
 * clock, rising at 5 ns and every 10 ns, falling at 10, 20, 30 ns ...
 Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
-Xbuf_clk clk 0 0 dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
-Cwire_clk clk_drv 0 40f
 
 * Selects change 1 ns after a rising edge. Halves 1a, 2a and 8a go high at 16 ns and low
 * at 36 ns. From 56 ns every select toggles each cycle, which moves all sixteen halves on the
@@ -48,39 +46,12 @@ Xbuf_7b sel_7b 0 0 bench bench d7b sky130_fd_sc_hd__buf_2
 Xbuf_8a sel_8a 0 0 bench bench d8a sky130_fd_sc_hd__buf_2
 Xbuf_8b sel_8b 0 0 bench bench d8b sky130_fd_sc_hd__buf_2
 
-* drivers and pairs
-Xdrv_1a d1a clk_drv gp1a gn1a dvdd 0 switch_driver_large
-Xdrv_1b d1b clk_drv gp1b gn1b dvdd 0 switch_driver_large
-Xdrv_2a d2a clk_drv gp2a gn2a dvdd 0 switch_driver_small
-Xdrv_2b d2b clk_drv gp2b gn2b dvdd 0 switch_driver_small
-Xdrv_3a d3a clk_drv gp3a gn3a dvdd 0 switch_driver_small
-Xdrv_3b d3b clk_drv gp3b gn3b dvdd 0 switch_driver_small
-Xdrv_4a d4a clk_drv gp4a gn4a dvdd 0 switch_driver_small
-Xdrv_4b d4b clk_drv gp4b gn4b dvdd 0 switch_driver_small
-Xdrv_5a d5a clk_drv gp5a gn5a dvdd 0 switch_driver_small
-Xdrv_5b d5b clk_drv gp5b gn5b dvdd 0 switch_driver_small
-Xdrv_6a d6a clk_drv gp6a gn6a dvdd 0 switch_driver_small
-Xdrv_6b d6b clk_drv gp6b gn6b dvdd 0 switch_driver_small
-Xdrv_7a d7a clk_drv gp7a gn7a dvdd 0 switch_driver_small
-Xdrv_7b d7b clk_drv gp7b gn7b dvdd 0 switch_driver_small
-Xdrv_8a d8a clk_drv gp8a gn8a dvdd 0 switch_driver_small
-Xdrv_8b d8b clk_drv gp8b gn8b dvdd 0 switch_driver_small
-Xsw_1a gp1a gn1a h1a outp outn 0 switch_pair_1
-Xsw_1b gp1b gn1b h1b outp outn 0 switch_pair_1
-Xsw_2a gp2a gn2a h2a outp outn 0 switch_pair_2
-Xsw_2b gp2b gn2b h2b outp outn 0 switch_pair_2
-Xsw_3a gp3a gn3a h3a outp outn 0 switch_pair_3
-Xsw_3b gp3b gn3b h3b outp outn 0 switch_pair_3
-Xsw_4a gp4a gn4a h4a outp outn 0 switch_pair_4
-Xsw_4b gp4b gn4b h4b outp outn 0 switch_pair_4
-Xsw_5a gp5a gn5a h5a outp outn 0 switch_pair_5
-Xsw_5b gp5b gn5b h5b outp outn 0 switch_pair_5
-Xsw_6a gp6a gn6a h6a outp outn 0 switch_pair_6
-Xsw_6b gp6b gn6b h6b outp outn 0 switch_pair_6
-Xsw_7a gp7a gn7a h7a outp outn 0 switch_pair_7
-Xsw_7b gp7b gn7b h7b outp outn 0 switch_pair_7
-Xsw_8a gp8a gn8a h8a outp outn 0 switch_pair_8
-Xsw_8b gp8b gn8b h8b outp outn 0 switch_pair_8
+* the switching core: clock buffer, drivers and pairs
+.include $ROOT/spice/switch_core.spice
+Xcore d1a d1b d2a d2b d3a d3b d4a d4b
++ d5a d5b d6a d6b d7a d7b d8a d8b clk
++ h1a h1b h2a h2b h3a h3b h4a h4b
++ h5a h5b h6a h6b h7a h7b h8a h8b outp outn dvdd 0 switch_core
 
 * half currents, stage 1 nodes with the array's drains, the rest with their wire
 Ihalf_1a h1a 0 1m
@@ -115,10 +86,6 @@ Ch_7a h7a 0 20f
 Ch_7b h7b 0 20f
 Ch_8a h8a 0 20f
 Ch_8b h8b 0 20f
-Cwire_gp1a gp1a 0 10f
-Cwire_gn1a gn1a 0 10f
-Cwire_gp1b gp1b 0 10f
-Cwire_gn1b gn1b 0 10f
 
 * loads, 2 pF of bench and 0.25 pF of wire on each output
 Rload_p avdd outp 50
@@ -129,105 +96,105 @@ Cload_n outn 0 2.25p
 * The crossing sits on the steep top of the rising gate. A 50 ps step read it up to 0.1 of the
 * supply low, and 10 ps agrees with 2 ps within 0.001 of the supply and 0.5 ps of skew.
 .tran 10p 100n
-.save v(clk) v(clk_drv) v(xdrv_1a.clkb) v(xdrv_8a.clkb) i(vdvdd) v(h1a)
-.save v(gp1a) v(gn1a) v(gp1b) v(gn1b) v(gp2a) v(gn2a) v(gp2b) v(gn2b)
-.save v(gp3a) v(gn3a) v(gp3b) v(gn3b) v(gp4a) v(gn4a) v(gp4b) v(gn4b)
-.save v(gp5a) v(gn5a) v(gp5b) v(gn5b) v(gp6a) v(gn6a) v(gp6b) v(gn6b)
-.save v(gp7a) v(gn7a) v(gp7b) v(gn7b) v(gp8a) v(gn8a) v(gp8b) v(gn8b)
+.save v(clk) v(xcore.clk_drv) v(xcore.xdrv_1a.clkb) v(xcore.xdrv_8a.clkb) i(vdvdd) v(h1a)
+.save v(xcore.gp1a) v(xcore.gn1a) v(xcore.gp1b) v(xcore.gn1b) v(xcore.gp2a) v(xcore.gn2a) v(xcore.gp2b) v(xcore.gn2b)
+.save v(xcore.gp3a) v(xcore.gn3a) v(xcore.gp3b) v(xcore.gn3b) v(xcore.gp4a) v(xcore.gn4a) v(xcore.gp4b) v(xcore.gn4b)
+.save v(xcore.gp5a) v(xcore.gn5a) v(xcore.gp5b) v(xcore.gn5b) v(xcore.gp6a) v(xcore.gn6a) v(xcore.gp6b) v(xcore.gn6b)
+.save v(xcore.gp7a) v(xcore.gn7a) v(xcore.gp7b) v(xcore.gn7b) v(xcore.gp8a) v(xcore.gn8a) v(xcore.gp8b) v(xcore.gn8b)
 
 * falling clk at the buffer input, the macro's pin
 .meas tran t_up when v(clk)={0.5*vdd} fall=2
 .meas tran t_down when v(clk)={0.5*vdd} fall=4
 .meas tran t_60 when v(clk)={0.5*vdd} fall=6
 .meas tran t_70 when v(clk)={0.5*vdd} fall=7
-.meas tran t_drv when v(clk_drv)={0.5*vdd} fall=2
+.meas tran t_drv when v(xcore.clk_drv)={0.5*vdd} fall=2
 .meas tran clkbuf_ns param='(t_drv - t_up)*1e9'
 
 * 1a, 2a and 8a alone, select rising then falling
-.meas tran x1a_up when v(gp1a)=v(gn1a) td=20n cross=1
-.meas tran v1a_up find v(gp1a) when v(gp1a)=v(gn1a) td=20n cross=1
-.meas tran x1a_down when v(gp1a)=v(gn1a) td=40n cross=1
-.meas tran v1a_down find v(gp1a) when v(gp1a)=v(gn1a) td=40n cross=1
+.meas tran x1a_up when v(xcore.gp1a)=v(xcore.gn1a) td=20n cross=1
+.meas tran v1a_up find v(xcore.gp1a) when v(xcore.gp1a)=v(xcore.gn1a) td=20n cross=1
+.meas tran x1a_down when v(xcore.gp1a)=v(xcore.gn1a) td=40n cross=1
+.meas tran v1a_down find v(xcore.gp1a) when v(xcore.gp1a)=v(xcore.gn1a) td=40n cross=1
 .meas tran delay_1a_up_ns param='(x1a_up - t_up)*1e9'
 .meas tran delay_1a_down_ns param='(x1a_down - t_down)*1e9'
-.meas tran x2a_up when v(gp2a)=v(gn2a) td=20n cross=1
-.meas tran v2a_up find v(gp2a) when v(gp2a)=v(gn2a) td=20n cross=1
-.meas tran x2a_down when v(gp2a)=v(gn2a) td=40n cross=1
-.meas tran v2a_down find v(gp2a) when v(gp2a)=v(gn2a) td=40n cross=1
+.meas tran x2a_up when v(xcore.gp2a)=v(xcore.gn2a) td=20n cross=1
+.meas tran v2a_up find v(xcore.gp2a) when v(xcore.gp2a)=v(xcore.gn2a) td=20n cross=1
+.meas tran x2a_down when v(xcore.gp2a)=v(xcore.gn2a) td=40n cross=1
+.meas tran v2a_down find v(xcore.gp2a) when v(xcore.gp2a)=v(xcore.gn2a) td=40n cross=1
 .meas tran delay_2a_up_ns param='(x2a_up - t_up)*1e9'
 .meas tran delay_2a_down_ns param='(x2a_down - t_down)*1e9'
-.meas tran x8a_up when v(gp8a)=v(gn8a) td=20n cross=1
-.meas tran v8a_up find v(gp8a) when v(gp8a)=v(gn8a) td=20n cross=1
-.meas tran x8a_down when v(gp8a)=v(gn8a) td=40n cross=1
-.meas tran v8a_down find v(gp8a) when v(gp8a)=v(gn8a) td=40n cross=1
+.meas tran x8a_up when v(xcore.gp8a)=v(xcore.gn8a) td=20n cross=1
+.meas tran v8a_up find v(xcore.gp8a) when v(xcore.gp8a)=v(xcore.gn8a) td=20n cross=1
+.meas tran x8a_down when v(xcore.gp8a)=v(xcore.gn8a) td=40n cross=1
+.meas tran v8a_down find v(xcore.gp8a) when v(xcore.gp8a)=v(xcore.gn8a) td=40n cross=1
 .meas tran delay_8a_up_ns param='(x8a_up - t_up)*1e9'
 .meas tran delay_8a_down_ns param='(x8a_down - t_down)*1e9'
 
 * all sixteen, each moving one way at 60 ns and back at 70 ns
-.meas tran x1a_60 when v(gp1a)=v(gn1a) td=60n cross=1
-.meas tran v1a_60 find v(gp1a) when v(gp1a)=v(gn1a) td=60n cross=1
-.meas tran x1a_70 when v(gp1a)=v(gn1a) td=70n cross=1
-.meas tran v1a_70 find v(gp1a) when v(gp1a)=v(gn1a) td=70n cross=1
-.meas tran x1b_60 when v(gp1b)=v(gn1b) td=60n cross=1
-.meas tran v1b_60 find v(gp1b) when v(gp1b)=v(gn1b) td=60n cross=1
-.meas tran x1b_70 when v(gp1b)=v(gn1b) td=70n cross=1
-.meas tran v1b_70 find v(gp1b) when v(gp1b)=v(gn1b) td=70n cross=1
-.meas tran x2a_60 when v(gp2a)=v(gn2a) td=60n cross=1
-.meas tran v2a_60 find v(gp2a) when v(gp2a)=v(gn2a) td=60n cross=1
-.meas tran x2a_70 when v(gp2a)=v(gn2a) td=70n cross=1
-.meas tran v2a_70 find v(gp2a) when v(gp2a)=v(gn2a) td=70n cross=1
-.meas tran x2b_60 when v(gp2b)=v(gn2b) td=60n cross=1
-.meas tran v2b_60 find v(gp2b) when v(gp2b)=v(gn2b) td=60n cross=1
-.meas tran x2b_70 when v(gp2b)=v(gn2b) td=70n cross=1
-.meas tran v2b_70 find v(gp2b) when v(gp2b)=v(gn2b) td=70n cross=1
-.meas tran x3a_60 when v(gp3a)=v(gn3a) td=60n cross=1
-.meas tran v3a_60 find v(gp3a) when v(gp3a)=v(gn3a) td=60n cross=1
-.meas tran x3a_70 when v(gp3a)=v(gn3a) td=70n cross=1
-.meas tran v3a_70 find v(gp3a) when v(gp3a)=v(gn3a) td=70n cross=1
-.meas tran x3b_60 when v(gp3b)=v(gn3b) td=60n cross=1
-.meas tran v3b_60 find v(gp3b) when v(gp3b)=v(gn3b) td=60n cross=1
-.meas tran x3b_70 when v(gp3b)=v(gn3b) td=70n cross=1
-.meas tran v3b_70 find v(gp3b) when v(gp3b)=v(gn3b) td=70n cross=1
-.meas tran x4a_60 when v(gp4a)=v(gn4a) td=60n cross=1
-.meas tran v4a_60 find v(gp4a) when v(gp4a)=v(gn4a) td=60n cross=1
-.meas tran x4a_70 when v(gp4a)=v(gn4a) td=70n cross=1
-.meas tran v4a_70 find v(gp4a) when v(gp4a)=v(gn4a) td=70n cross=1
-.meas tran x4b_60 when v(gp4b)=v(gn4b) td=60n cross=1
-.meas tran v4b_60 find v(gp4b) when v(gp4b)=v(gn4b) td=60n cross=1
-.meas tran x4b_70 when v(gp4b)=v(gn4b) td=70n cross=1
-.meas tran v4b_70 find v(gp4b) when v(gp4b)=v(gn4b) td=70n cross=1
-.meas tran x5a_60 when v(gp5a)=v(gn5a) td=60n cross=1
-.meas tran v5a_60 find v(gp5a) when v(gp5a)=v(gn5a) td=60n cross=1
-.meas tran x5a_70 when v(gp5a)=v(gn5a) td=70n cross=1
-.meas tran v5a_70 find v(gp5a) when v(gp5a)=v(gn5a) td=70n cross=1
-.meas tran x5b_60 when v(gp5b)=v(gn5b) td=60n cross=1
-.meas tran v5b_60 find v(gp5b) when v(gp5b)=v(gn5b) td=60n cross=1
-.meas tran x5b_70 when v(gp5b)=v(gn5b) td=70n cross=1
-.meas tran v5b_70 find v(gp5b) when v(gp5b)=v(gn5b) td=70n cross=1
-.meas tran x6a_60 when v(gp6a)=v(gn6a) td=60n cross=1
-.meas tran v6a_60 find v(gp6a) when v(gp6a)=v(gn6a) td=60n cross=1
-.meas tran x6a_70 when v(gp6a)=v(gn6a) td=70n cross=1
-.meas tran v6a_70 find v(gp6a) when v(gp6a)=v(gn6a) td=70n cross=1
-.meas tran x6b_60 when v(gp6b)=v(gn6b) td=60n cross=1
-.meas tran v6b_60 find v(gp6b) when v(gp6b)=v(gn6b) td=60n cross=1
-.meas tran x6b_70 when v(gp6b)=v(gn6b) td=70n cross=1
-.meas tran v6b_70 find v(gp6b) when v(gp6b)=v(gn6b) td=70n cross=1
-.meas tran x7a_60 when v(gp7a)=v(gn7a) td=60n cross=1
-.meas tran v7a_60 find v(gp7a) when v(gp7a)=v(gn7a) td=60n cross=1
-.meas tran x7a_70 when v(gp7a)=v(gn7a) td=70n cross=1
-.meas tran v7a_70 find v(gp7a) when v(gp7a)=v(gn7a) td=70n cross=1
-.meas tran x7b_60 when v(gp7b)=v(gn7b) td=60n cross=1
-.meas tran v7b_60 find v(gp7b) when v(gp7b)=v(gn7b) td=60n cross=1
-.meas tran x7b_70 when v(gp7b)=v(gn7b) td=70n cross=1
-.meas tran v7b_70 find v(gp7b) when v(gp7b)=v(gn7b) td=70n cross=1
-.meas tran x8a_60 when v(gp8a)=v(gn8a) td=60n cross=1
-.meas tran v8a_60 find v(gp8a) when v(gp8a)=v(gn8a) td=60n cross=1
-.meas tran x8a_70 when v(gp8a)=v(gn8a) td=70n cross=1
-.meas tran v8a_70 find v(gp8a) when v(gp8a)=v(gn8a) td=70n cross=1
-.meas tran x8b_60 when v(gp8b)=v(gn8b) td=60n cross=1
-.meas tran v8b_60 find v(gp8b) when v(gp8b)=v(gn8b) td=60n cross=1
-.meas tran x8b_70 when v(gp8b)=v(gn8b) td=70n cross=1
-.meas tran v8b_70 find v(gp8b) when v(gp8b)=v(gn8b) td=70n cross=1
+.meas tran x1a_60 when v(xcore.gp1a)=v(xcore.gn1a) td=60n cross=1
+.meas tran v1a_60 find v(xcore.gp1a) when v(xcore.gp1a)=v(xcore.gn1a) td=60n cross=1
+.meas tran x1a_70 when v(xcore.gp1a)=v(xcore.gn1a) td=70n cross=1
+.meas tran v1a_70 find v(xcore.gp1a) when v(xcore.gp1a)=v(xcore.gn1a) td=70n cross=1
+.meas tran x1b_60 when v(xcore.gp1b)=v(xcore.gn1b) td=60n cross=1
+.meas tran v1b_60 find v(xcore.gp1b) when v(xcore.gp1b)=v(xcore.gn1b) td=60n cross=1
+.meas tran x1b_70 when v(xcore.gp1b)=v(xcore.gn1b) td=70n cross=1
+.meas tran v1b_70 find v(xcore.gp1b) when v(xcore.gp1b)=v(xcore.gn1b) td=70n cross=1
+.meas tran x2a_60 when v(xcore.gp2a)=v(xcore.gn2a) td=60n cross=1
+.meas tran v2a_60 find v(xcore.gp2a) when v(xcore.gp2a)=v(xcore.gn2a) td=60n cross=1
+.meas tran x2a_70 when v(xcore.gp2a)=v(xcore.gn2a) td=70n cross=1
+.meas tran v2a_70 find v(xcore.gp2a) when v(xcore.gp2a)=v(xcore.gn2a) td=70n cross=1
+.meas tran x2b_60 when v(xcore.gp2b)=v(xcore.gn2b) td=60n cross=1
+.meas tran v2b_60 find v(xcore.gp2b) when v(xcore.gp2b)=v(xcore.gn2b) td=60n cross=1
+.meas tran x2b_70 when v(xcore.gp2b)=v(xcore.gn2b) td=70n cross=1
+.meas tran v2b_70 find v(xcore.gp2b) when v(xcore.gp2b)=v(xcore.gn2b) td=70n cross=1
+.meas tran x3a_60 when v(xcore.gp3a)=v(xcore.gn3a) td=60n cross=1
+.meas tran v3a_60 find v(xcore.gp3a) when v(xcore.gp3a)=v(xcore.gn3a) td=60n cross=1
+.meas tran x3a_70 when v(xcore.gp3a)=v(xcore.gn3a) td=70n cross=1
+.meas tran v3a_70 find v(xcore.gp3a) when v(xcore.gp3a)=v(xcore.gn3a) td=70n cross=1
+.meas tran x3b_60 when v(xcore.gp3b)=v(xcore.gn3b) td=60n cross=1
+.meas tran v3b_60 find v(xcore.gp3b) when v(xcore.gp3b)=v(xcore.gn3b) td=60n cross=1
+.meas tran x3b_70 when v(xcore.gp3b)=v(xcore.gn3b) td=70n cross=1
+.meas tran v3b_70 find v(xcore.gp3b) when v(xcore.gp3b)=v(xcore.gn3b) td=70n cross=1
+.meas tran x4a_60 when v(xcore.gp4a)=v(xcore.gn4a) td=60n cross=1
+.meas tran v4a_60 find v(xcore.gp4a) when v(xcore.gp4a)=v(xcore.gn4a) td=60n cross=1
+.meas tran x4a_70 when v(xcore.gp4a)=v(xcore.gn4a) td=70n cross=1
+.meas tran v4a_70 find v(xcore.gp4a) when v(xcore.gp4a)=v(xcore.gn4a) td=70n cross=1
+.meas tran x4b_60 when v(xcore.gp4b)=v(xcore.gn4b) td=60n cross=1
+.meas tran v4b_60 find v(xcore.gp4b) when v(xcore.gp4b)=v(xcore.gn4b) td=60n cross=1
+.meas tran x4b_70 when v(xcore.gp4b)=v(xcore.gn4b) td=70n cross=1
+.meas tran v4b_70 find v(xcore.gp4b) when v(xcore.gp4b)=v(xcore.gn4b) td=70n cross=1
+.meas tran x5a_60 when v(xcore.gp5a)=v(xcore.gn5a) td=60n cross=1
+.meas tran v5a_60 find v(xcore.gp5a) when v(xcore.gp5a)=v(xcore.gn5a) td=60n cross=1
+.meas tran x5a_70 when v(xcore.gp5a)=v(xcore.gn5a) td=70n cross=1
+.meas tran v5a_70 find v(xcore.gp5a) when v(xcore.gp5a)=v(xcore.gn5a) td=70n cross=1
+.meas tran x5b_60 when v(xcore.gp5b)=v(xcore.gn5b) td=60n cross=1
+.meas tran v5b_60 find v(xcore.gp5b) when v(xcore.gp5b)=v(xcore.gn5b) td=60n cross=1
+.meas tran x5b_70 when v(xcore.gp5b)=v(xcore.gn5b) td=70n cross=1
+.meas tran v5b_70 find v(xcore.gp5b) when v(xcore.gp5b)=v(xcore.gn5b) td=70n cross=1
+.meas tran x6a_60 when v(xcore.gp6a)=v(xcore.gn6a) td=60n cross=1
+.meas tran v6a_60 find v(xcore.gp6a) when v(xcore.gp6a)=v(xcore.gn6a) td=60n cross=1
+.meas tran x6a_70 when v(xcore.gp6a)=v(xcore.gn6a) td=70n cross=1
+.meas tran v6a_70 find v(xcore.gp6a) when v(xcore.gp6a)=v(xcore.gn6a) td=70n cross=1
+.meas tran x6b_60 when v(xcore.gp6b)=v(xcore.gn6b) td=60n cross=1
+.meas tran v6b_60 find v(xcore.gp6b) when v(xcore.gp6b)=v(xcore.gn6b) td=60n cross=1
+.meas tran x6b_70 when v(xcore.gp6b)=v(xcore.gn6b) td=70n cross=1
+.meas tran v6b_70 find v(xcore.gp6b) when v(xcore.gp6b)=v(xcore.gn6b) td=70n cross=1
+.meas tran x7a_60 when v(xcore.gp7a)=v(xcore.gn7a) td=60n cross=1
+.meas tran v7a_60 find v(xcore.gp7a) when v(xcore.gp7a)=v(xcore.gn7a) td=60n cross=1
+.meas tran x7a_70 when v(xcore.gp7a)=v(xcore.gn7a) td=70n cross=1
+.meas tran v7a_70 find v(xcore.gp7a) when v(xcore.gp7a)=v(xcore.gn7a) td=70n cross=1
+.meas tran x7b_60 when v(xcore.gp7b)=v(xcore.gn7b) td=60n cross=1
+.meas tran v7b_60 find v(xcore.gp7b) when v(xcore.gp7b)=v(xcore.gn7b) td=60n cross=1
+.meas tran x7b_70 when v(xcore.gp7b)=v(xcore.gn7b) td=70n cross=1
+.meas tran v7b_70 find v(xcore.gp7b) when v(xcore.gp7b)=v(xcore.gn7b) td=70n cross=1
+.meas tran x8a_60 when v(xcore.gp8a)=v(xcore.gn8a) td=60n cross=1
+.meas tran v8a_60 find v(xcore.gp8a) when v(xcore.gp8a)=v(xcore.gn8a) td=60n cross=1
+.meas tran x8a_70 when v(xcore.gp8a)=v(xcore.gn8a) td=70n cross=1
+.meas tran v8a_70 find v(xcore.gp8a) when v(xcore.gp8a)=v(xcore.gn8a) td=70n cross=1
+.meas tran x8b_60 when v(xcore.gp8b)=v(xcore.gn8b) td=60n cross=1
+.meas tran v8b_60 find v(xcore.gp8b) when v(xcore.gp8b)=v(xcore.gn8b) td=60n cross=1
+.meas tran x8b_70 when v(xcore.gp8b)=v(xcore.gn8b) td=70n cross=1
+.meas tran v8b_70 find v(xcore.gp8b) when v(xcore.gp8b)=v(xcore.gn8b) td=70n cross=1
 
 * skew over the sixteen at each edge, and the slowest clock to crossing of every edge
 .meas tran last_60 param='max(max(max(max(x1a_60, x1b_60), max(x2a_60, x2b_60)), max(max(x3a_60, x3b_60), max(x4a_60, x4b_60))),
@@ -268,15 +235,15 @@ Cload_n outn 0 2.25p
 
 * Hold: the selects that changed at 16 and 36 ns must not show before 20 and 40 ns, and
 * the pulse on 1b must not pass at all. A latch closes when its clkb falls.
-.meas tran gp1a_before_up find v(gp1a) at=19.95n
-.meas tran gp1a_before_down find v(gp1a) at=39.95n
-.meas tran gp1b_peak max v(gp1b) from=25n to=30n
-.meas tran gn1b_dip min v(gn1b) from=25n to=30n
+.meas tran gp1a_before_up find v(xcore.gp1a) at=19.95n
+.meas tran gp1a_before_down find v(xcore.gp1a) at=39.95n
+.meas tran gp1b_peak max v(xcore.gp1b) from=25n to=30n
+.meas tran gn1b_dip min v(xcore.gn1b) from=25n to=30n
 .meas tran latch_holds param='(gp1a_before_up < 0.1*vdd) * (gp1a_before_down > 0.9*vdd)
 + * (gp1b_peak < 0.1*vdd) * (gn1b_dip > 0.9*vdd)'
 .meas tran t_close_clk when v(clk)={0.5*vdd} rise=3
-.meas tran t_close_1a when v(xdrv_1a.clkb)={0.5*vdd} fall=3
-.meas tran t_close_8a when v(xdrv_8a.clkb)={0.5*vdd} fall=3
+.meas tran t_close_1a when v(xcore.xdrv_1a.clkb)={0.5*vdd} fall=3
+.meas tran t_close_8a when v(xcore.xdrv_8a.clkb)={0.5*vdd} fall=3
 .meas tran close_ns param='(max(t_close_1a, t_close_8a) - t_close_clk)*1e9'
 
 * driver and clock supply, clock alone and with all sixteen selects toggling each cycle
