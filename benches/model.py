@@ -1,47 +1,37 @@
-"""Model bench: the tester's trim, the halves' currents and switching from the macro, then MTPR by the error model."""
+"""Model bench: the tester's trim and the halves from the block simulations, then MTPR by the error model."""
 
-import resource
-
-from flexcode import bench, model, ngspice, plots, trim
-
-
-def cpu():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime
-
+from flexcode import bench, blocks, model, ngspice, plots
 
 run = bench.Run()
-macro = bench.Macro(run, ngspice.Session(), sense=True)
-loaded = cpu()
-codes, first, measured = macro.tester_trim(settled_model=True)
-trimmed = cpu()
+parts = blocks.Blocks(run, ngspice.Session())
+halves, switching = parts.halves, parts.switching
+modelled = blocks.cpu_seconds()
 
-# halves at the corner, trim held
-macro.set_conditions(run.vdd, run.temp)
-current = macro.half_currents()
-found = macro.switching()
-switched = cpu()
-delay, charge = bench.switching_halves(found)
-halves = model.Halves(current, delay, charge)
-
-print(" ".join(f"trim_{name}={code}" for name, code in codes.items()))
-print("half  current_uA  delay_ps  charge_fC  up_fC  down_fC")
+print(" ".join(f"trim_{name}={code}" for name, code in parts.trims.items()))
+print("half  current_uA  delay_ps  charge_fC  up_fC  down_fC  node_fF  node_V  tester_V")
 for index, half in enumerate(model.HALVES):
-    up, down, _ = found[half]
-    print(f"{half:4}  {current[index] * 1e6:10.3f}  {delay[index] * 1e12:8.2f}  {charge[index] * 1e15:9.3f}"
-          f"  {up * 1e15:7.2f}  {down * 1e15:7.2f}")
+    print(f"{half:4}  {halves.current[index] * 1e6:10.3f}  {halves.delay[index] * 1e12:8.2f}"
+          f"  {halves.charge[index] * 1e15:9.3f}  {switching.up[half] * 1e15:7.2f}  {switching.down[half] * 1e15:7.2f}"
+          f"  {parts.capacitance[index] * 1e15:7.1f}  {parts.levels[index]:6.4f}  {parts.tester_levels[index]:8.4f}")
+print(f"common delay from the falling clock edge to the load current: {switching.common_delay * 1e12:.2f} ps")
 
 # the parameters as read, for plots
 halves.write(run.folder / "halves.txt")
 
-# the same draw with the dynamic terms left out, and with every trim DAC back at mid code
-static = model.Halves.static(current)
-rsd, binary = model.mtpr(halves), model.mtpr(halves, "binary")
+rsd = model.averaged_spectrum(halves)
+binary = model.averaged_spectrum(halves, "binary")
+static = model.Halves.static(halves.current)
+untrimmed = parts.untrimmed()
+print(f"{model.SYMBOLS} symbols, phase seeds {model.SYMBOL_SEEDS[0]} to {model.SYMBOL_SEEDS[-1]}, "
+      f"worst empty carrier in bin {model.worst_missing(rsd)} with RSD and {model.worst_missing(binary)} with binary")
 print(f"static halves only: rsd {model.mtpr(static):.2f} dB, binary {model.mtpr(static, 'binary'):.2f} dB")
-macro.set_trims(dict.fromkeys(trim.TRIMMED, trim.TRIM_MID))
-untrimmed = model.Halves(macro.half_currents(), delay, charge)
 print(f"trim DACs at mid code: rsd {model.mtpr(untrimmed):.2f} dB, binary {model.mtpr(untrimmed, 'binary'):.2f} dB")
+print(f"mean over the empty carriers: rsd {model.mean_mtpr_db(rsd):.2f} dB, binary {model.mean_mtpr_db(binary):.2f} dB")
 plots.spectrum(run.folder / "mtpr.png", halves, f"MTPR at {run.corner}, sample {run.seed or 'none'}")
-print(f"CPU time: load {loaded:.1f} s, tester's trim {trimmed - loaded:.1f} s, halves {switched - trimmed:.1f} s")
-print(f"mtpr_db = {rsd:.3f}")
-print(f"rsd_gain_db = {rsd - binary:.3f}")
+
+parts.cpu["model and plot"] = blocks.cpu_seconds() - modelled
+print("CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in parts.cpu.items())
+      + f", in all {blocks.cpu_seconds():.1f} s")
+print(f"mtpr_db = {model.mtpr_db(rsd):.3f}")
+print(f"mtpr_mean_db = {model.mean_mtpr_db(rsd):.3f}")
+print(f"rsd_gain_db = {model.mtpr_db(rsd) - model.mtpr_db(binary):.3f}")

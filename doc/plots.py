@@ -259,13 +259,15 @@ def mtpr_spectrum(folder, out):
     mtpr = {path: figure(path, "mtpr_db") for path, _ in runs}
     path, sample = min(runs, key=lambda pair: mtpr[pair[0]])
     halves = model.Halves.read(path / "halves.txt")
-    recomputed = model.mtpr(halves)
-    if abs(recomputed - mtpr[path]) > 0.002:
-        raise PlotError(f"{path}: halves.txt gives MTPR {recomputed:.3f} dB, the log {mtpr[path]:.3f} dB")
+    power = model.averaged_spectrum(halves)
+    for name, recomputed in (("mtpr_db", model.mtpr_db(power)), ("mtpr_mean_db", model.mean_mtpr_db(power))):
+        if abs(recomputed - figure(path, name)) > 0.002:
+            raise PlotError(f"{path}: halves.txt gives {name} {recomputed:.3f}, the log {figure(path, name):.3f}")
     title = f"Model at {label(CORNER, sample)}, lowest MTPR of {len(runs)} draws"
     plots.spectrum(out / "mtpr_spectrum.png", halves, title)
     stamp(out / "mtpr_spectrum.png", path)
-    return f"model: {path} ({label(CORNER, sample)}, MTPR {mtpr[path]:.3f} dB, lowest of {len(runs)} draws at {CORNER})"
+    return (f"model: {path} ({label(CORNER, sample)}, MTPR {mtpr[path]:.3f} dB at the worst empty carrier "
+            f"of bin {model.worst_missing(power)}, lowest of {len(runs)} draws at {CORNER})")
 
 
 def main():

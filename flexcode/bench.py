@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from flexcode import coding, measure, model, trim
+from flexcode import coding, measure, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
@@ -238,32 +238,15 @@ def trim_sources():
     return "\n".join(lines)
 
 
-def sensed(text):
-    """The macro with a 0 V source between each switch pair and each output, so every half's current can be read.
-
-    The sources draw no mismatch, so every device keeps the draw that it has in the plain macro."""
-    def insert(match):
-        half = match[2]
-        return (f"{match[1]} sp_{half} sn_{half} {match[3]}\n"
-                f"Vsense_p{half} sp_{half} outp 0\n"
-                f"Vsense_n{half} sn_{half} outn 0")
-
-    text, count = re.subn(r"(?m)^(Xsw_(\d[ab]) gp\S+ gn\S+ h\S+) outp outn (vss switch_pair_\d)\s*$", insert, text)
-    if count != 16:
-        raise SystemExit(f"found {count} switch pairs on outp and outn in the macro, not 16")
-    return text
-
-
-def op_deck(run, sense=False):
+def op_deck(run):
     """Deck for operating points at the tester's conditions, with clk held low so every latch is open."""
-    core = project_text(ROOT / "spice/flexcode.spice", run.folder)
     return "\n".join([
         f"* FlexCode operating points at {run.corner}",
         f".include {run.header}",
         f".temp {trim.TESTER_TEMP:g}",
         f".param vdd={trim.TESTER_VDD:g}",
         f".include {run.netlist}",
-        sensed(core) if sense else core,
+        project_text(ROOT / "spice/flexcode.spice", run.folder),
         project_text(ROOT / "benches/harness_op.spice", run.folder),
         select_sources(),
         trim_sources(),
@@ -273,20 +256,17 @@ def op_deck(run, sense=False):
 
 
 class Macro:
-    """The macro in an ngspice session, as the tester sees it: codes, trim bits, supply and temperature.
-
-    With sense=True a 0 V source sits between each switch pair and each output (see sensed())."""
+    """The macro in an ngspice session, as the tester sees it: codes, trim bits, supply and temperature."""
 
     SUPPLIES = ("vavdd", "vdvdd", "vbench")
     LOADS = tuple(f"@r.xdut.xload_{side}{index}.rbody[i]" for side in "pn" for index in range(1, 5))
-    SENSES = tuple(f"v.xdut.vsense_{side}{half}#branch" for half in model.HALVES for side in "pn")
 
-    def __init__(self, run, session, sense=False):
-        self.run, self.session, self.sense = run, session, sense
+    def __init__(self, run, session):
+        self.run, self.session = run, session
         deck = run.folder / "op.sp"
-        deck.write_text(op_deck(run, sense) + "\n")
+        deck.write_text(op_deck(run) + "\n")
         session.load(deck)
-        session.command("save outp outn " + " ".join(self.LOADS + (self.SENSES if sense else ())))
+        session.command("save outp outn " + " ".join(self.LOADS))
         self.trims = dict.fromkeys(trim.TRIMMED, trim.TRIM_MID)
         self.order = sequence()
         self.tester = len(trim.tester_codes())
@@ -359,101 +339,15 @@ class Macro:
         self.point(code)
         return sum(abs(self.session.vector(name)[0]) for name in self.LOADS)
 
-    def _senses(self):
-        """Current of each half into its pair from outp and from outn, at every saved point."""
-        if not self.sense:
-            raise SystemExit("half currents need the macro loaded with sense=True")
-        # a source's branch current flows from its + node, the pair side, into the output
-        return {half: (-self.session.vector(f"v.xdut.vsense_p{half}#branch"),
-                       -self.session.vector(f"v.xdut.vsense_n{half}#branch")) for half in model.HALVES}
-
-    def half_currents(self, code=128):
-        """I_h of the 16 halves at one code, each the sum of its two switches' currents."""
-        self.point(code)
-        return np.array([outp[0] + outn[0] for outp, outn in self._senses().values()])
-
-    def tester_trim(self, settled_model=False):
+    def tester_trim(self):
         """The tester's routine at 27 C and 1.8 V. Returns the written codes, the first pass's errors and
-        every error measured.
-
-        With settled_model=True each measurement is the error model's settled output at the tester's
-        codes, from the 16 half currents read at one operating point with the trial codes set, in place
-        of a sweep of the 20 codes. This needs the sensed macro."""
+        every error measured."""
         self.set_conditions(trim.TESTER_VDD, trim.TESTER_TEMP)
-        steering = model.steering(trim.tester_codes())
 
         def measure_at(codes):
             self.set_trims(codes)
-            if settled_model:
-                halves = model.Halves.static(self.half_currents())
-                return dict(zip(trim.tester_codes(), LOAD_OHMS * model.settled(steering, halves)))
             return self.levels(trim.tester_codes())
 
         codes, first, measured = trim.tester_routine(measure_at)
         self.set_trims(codes)
         return codes, first, measured
-
-    def switching(self):
-        """Every half moved from outn to outp and back by the clocked macro at the present conditions.
-
-        Returns, by half, the error areas E_up and E_down (C) of the two moves against an ideal step at the
-        falling clock edge, and the half's settled current (A). The run ends the session's sweeps, because
-        clk and vstart keep their clocked waveforms."""
-        vdd, zero, full = self.vdd, self.tester, self.tester + 255
-        clock = [(0, 0)]
-        for rise in SWITCH_RISES:
-            clock += [(rise, 0), (rise + EDGE, vdd), (rise + SWITCH_HIGH, vdd), (rise + SWITCH_HIGH + EDGE, 0)]
-        selects = [rise + SELECT_DELAY for rise in SWITCH_RISES]
-        start = [(0, zero), (selects[0], zero), (selects[0] + EDGE, full), (selects[1], full), (selects[1] + EDGE, zero)]
-        self.session.command("alter @vclk[pwl] = [ " + " ".join(f"{t:.4g} {v:.4g}" for t, v in clock) + " ]")
-        self.session.command("alter @vstart[pwl] = [ " + " ".join(f"{t:.4g} {v:g}" for t, v in start) + " ]")
-        self.session.command("option method=trap maxord=2 trtol=7")
-        self.session.command("save clk " + " ".join(self.SENSES))
-        self.session.command(f"tran {SWITCH_STEP:g} {SWITCH_STOP:g}")
-        time, clk = self.session.vector("time"), self.session.vector("clk")
-
-        # Each window opens as the selects change, so a half that moves early counts, and closes as the
-        # next selects change. A latch that holds from the operating point has its first rising edge to
-        # settle before the first window.
-        edges = measure.clock_edges(time, clk, vdd)
-        moves = []
-        for rise, opens, closes in zip(SWITCH_RISES, selects, selects[1:] + [SWITCH_STOP]):
-            nominal = rise + SWITCH_HIGH + EDGE / 2
-            near = edges[np.abs(edges - nominal) < 1e-9]
-            if near.size != 1:
-                raise SystemExit(f"no single falling clock edge near {nominal * 1e9:.3g} ns")
-            moves.append((opens, near[0], closes))
-
-        found = {}
-        for half, (outp, outn) in self._senses().items():
-            y = outp - outn
-            areas, levels = [], []
-            for opens, edge, closes in moves:
-                before = measure.window_mean(time, y, opens - SWITCH_SETTLE, opens)
-                after = measure.window_mean(time, y, closes - SWITCH_SETTLE, closes)
-                area = measure.window_area(time, y, opens, closes)
-                areas.append(area - before * (edge - opens) - after * (closes - edge))
-                levels.append((before, after))
-            (low, high), (high_again, low_again) = levels
-            if not (low < 0 < high and low_again < 0 < high_again):
-                raise SystemExit(f"half {half} did not move from outn to outp and back: {levels}")
-            found[half] = (areas[0], areas[1], (high - low + high_again - low_again) / 4)
-        return found
-
-
-# Clocked run of switching(): two cycles move every half up and down, with the selects 1 ns after each
-# rising edge as from the coder. The low phase is cut to 3 ns, which still leaves each half 2.5 ns to
-# settle after the falling edge that moves it.
-SWITCH_HIGH = 4.9e-9 + EDGE
-SWITCH_RISES = (0.1e-9, 8.1e-9)
-SELECT_DELAY = 1e-9
-SWITCH_SETTLE = 0.5e-9
-SWITCH_STOP = 16.1e-9
-SWITCH_STEP = 0.2e-9
-
-
-def switching_halves(found):
-    """d_h less the mean and q_h from the two error areas of each half, E_up = -2 I d + q and E_down = 2 I d + q."""
-    delay = np.array([(found[half][1] - found[half][0]) / (4 * found[half][2]) for half in model.HALVES])
-    charge = np.array([(found[half][0] + found[half][1]) / 2 for half in model.HALVES])
-    return delay - delay.mean(), charge

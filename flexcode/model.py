@@ -1,5 +1,6 @@
 """Error model of the FlexCode array: settled halves plus the error area of every half that moves."""
 
+import functools
 import math
 from pathlib import Path
 
@@ -11,13 +12,15 @@ HALVES = tuple(f"{stage}{side}" for side in "ab" for stage in range(1, coding.ST
 PERIOD = 10e-9
 UNIT = 15.625e-6
 
-# multitone record
+# multitone symbols, each one 1024-point record with its own phase seed
 POINTS = 1024
 FIRST_BIN = 32
 LAST_BIN = 159
 MISSING = tuple(range(35, LAST_BIN + 1, 4))
 ACTIVE = tuple(k for k in range(FIRST_BIN, LAST_BIN + 1) if k not in MISSING)
 PHASE_SEED = 2026
+SYMBOLS = 64
+SYMBOL_SEEDS = tuple(range(PHASE_SEED, PHASE_SEED + SYMBOLS))
 MIDSCALE = 127.5
 RMS_CODES = MIDSCALE / 6
 
@@ -94,14 +97,26 @@ def _vector(values, name):
     return array
 
 
-def steering(codes, coding_name="rsd"):
-    """s_h[n] for each code: +1 where half h is on outp, -1 where it is on outn, a halves first."""
+def _steering_table(coding_name):
     select = {"rsd": coding.selects, "binary": coding.binary_selects}[coding_name]
     rows = []
-    for code in codes:
-        a, b = select(int(code))
+    for code in range(256):
+        a, b = select(code)
         rows.append([2 * bit - 1 for bit in a + b])
     return np.array(rows, dtype=float)
+
+
+_STEERING = {name: _steering_table(name) for name in ("rsd", "binary")}
+
+
+def steering(codes, coding_name="rsd"):
+    """s_h[n] for each code: +1 where half h is on outp, -1 where it is on outn, a halves first.
+
+    codes may be one record or a stack of records, one a row."""
+    codes = np.asarray(codes)
+    if codes.dtype.kind not in "iu" or codes.size == 0 or codes.min() < 0 or codes.max() > 255:
+        raise ModelError("codes must be integers from 0 to 255")
+    return _STEERING[coding_name][codes]
 
 
 def settled(s, halves):
@@ -111,7 +126,7 @@ def settled(s, halves):
 
 def error_area(s, halves):
     """A[n] = sum over h of -(s_h[n] - s_h[n-1]) I_h d_h + |s_h[n] - s_h[n-1]| / 2 q_h, over a periodic record."""
-    moved = s - np.roll(s, 1, axis=0)
+    moved = s - np.roll(s, 1, axis=-2)
     return -moved @ (halves.current * halves.delay) + np.abs(moved) / 2 @ halves.charge
 
 
@@ -121,31 +136,63 @@ def output(codes, halves, coding_name="rsd"):
     return settled(s, halves) + error_area(s, halves) / PERIOD
 
 
+@functools.cache
 def multitone(seed=PHASE_SEED):
-    """Codes of the 1024-point record: 96 carriers with phases from the seed, rms one sixth of full scale."""
+    """Codes of one symbol: 96 carriers with phases from the seed, rms one sixth of full scale."""
     phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, len(ACTIVE))
     n = np.arange(POINTS)
     wave = sum(np.cos(2 * math.pi * k * n / POINTS + phase) for k, phase in zip(ACTIVE, phases))
     wave *= RMS_CODES / np.sqrt(np.mean(wave ** 2))
-    return np.clip(np.round(MIDSCALE + wave), 0, 255).astype(int)
+    codes = np.clip(np.round(MIDSCALE + wave), 0, 255).astype(int)
+    codes.flags.writeable = False
+    return codes
 
 
-def power_spectrum(record):
-    """Power in each bin of the record, its mean taken out."""
-    record = np.asarray(record, dtype=float)
-    if record.shape != (POINTS,) or not np.all(np.isfinite(record)):
-        raise ModelError(f"the record needs {POINTS} finite points")
-    return np.abs(np.fft.rfft(record - record.mean())) ** 2
+def symbols(seeds=SYMBOL_SEEDS):
+    """Codes of several symbols, one a row."""
+    return np.stack([multitone(seed) for seed in seeds])
 
 
-def mtpr_db(record):
+def power_spectrum(records):
+    """Power in each bin of a record, or of each row of a stack of records, its mean taken out."""
+    records = np.asarray(records, dtype=float)
+    if records.ndim not in (1, 2) or records.shape[-1] != POINTS or not np.all(np.isfinite(records)):
+        raise ModelError(f"a record needs {POINTS} finite points")
+    return np.abs(np.fft.rfft(records - records.mean(axis=-1, keepdims=True), axis=-1)) ** 2
+
+
+def averaged_spectrum(halves, coding_name="rsd", seeds=SYMBOL_SEEDS):
+    """Power in each bin averaged over the symbols, as a spectrum analyser with averaging shows it."""
+    return power_spectrum(output(symbols(seeds), halves, coding_name)).mean(axis=0)
+
+
+def _bins(power):
+    power = np.asarray(power, dtype=float)
+    if power.shape != (POINTS // 2 + 1,) or not np.all(np.isfinite(power)) or np.any(power < 0):
+        raise ModelError(f"a power spectrum needs {POINTS // 2 + 1} finite bins, none negative")
+    active = np.mean(power[list(ACTIVE)])
+    if active <= 0:
+        raise ModelError("the active bins hold no power")
+    return active, power[list(MISSING)]
+
+
+def worst_missing(power):
+    """The missing bin that holds the most power."""
+    _, missing = _bins(power)
+    return MISSING[int(np.argmax(missing))]
+
+
+def mtpr_db(power):
+    """Mean power of the active bins over the power of the worst missing bin."""
+    active, missing = _bins(power)
+    return math.inf if missing.max() == 0 else 10 * math.log10(active / missing.max())
+
+
+def mean_mtpr_db(power):
     """Mean power of the active bins over the mean power of the missing bins."""
-    power = power_spectrum(record)
-    missing = np.mean(power[list(MISSING)])
-    if missing <= 0:
-        return math.inf
-    return 10 * math.log10(np.mean(power[list(ACTIVE)]) / missing)
+    active, missing = _bins(power)
+    return math.inf if missing.mean() == 0 else 10 * math.log10(active / missing.mean())
 
 
-def mtpr(halves, coding_name="rsd", seed=PHASE_SEED):
-    return mtpr_db(output(multitone(seed), halves, coding_name))
+def mtpr(halves, coding_name="rsd", seeds=SYMBOL_SEEDS):
+    return mtpr_db(averaged_spectrum(halves, coding_name, seeds))

@@ -49,17 +49,18 @@ def linearity(path, before, after, title):
 
 
 def spectrum(path, halves, title):
-    """Spectrum of the model's multitone record with RSD and with binary coding, in dB of the mean carrier."""
+    """Spectrum of the model's output averaged over its symbols, with RSD and with binary coding, in dB of the
+    mean carrier, each with its worst empty carrier marked."""
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=100)
-    codes = model.multitone()
+    bins = np.arange(16, 176)
     for name, color in (("binary", "tab:orange"), ("rsd", "tab:blue")):
-        record = model.output(codes, halves, name)
-        power = model.power_spectrum(record)
-        reference = np.mean(power[list(model.ACTIVE)])
-        bins = np.arange(16, 176)
-        label = f"{name.upper() if name == 'rsd' else name}, MTPR {model.mtpr_db(record):.1f} dB"
-        axes.plot(bins, 10 * np.log10(power[bins] / reference + 1e-12), ".", markersize=2.5, color=color, label=label)
-    axes.set_xlabel("bin (of 1024 points)")
+        power = model.averaged_spectrum(halves, name)
+        level = 10 * np.log10(power / np.mean(power[list(model.ACTIVE)]) + 1e-12)
+        worst = model.worst_missing(power)
+        label = f"{'RSD' if name == 'rsd' else name}, MTPR {model.mtpr_db(power):.1f} dB at bin {worst}"
+        axes.plot(bins, level[bins], ".", markersize=2.5, color=color, label=label)
+        axes.plot(worst, level[worst], "o", markersize=7, markerfacecolor="none", color=color)
+    axes.set_xlabel(f"bin (of {model.POINTS} points), {model.SYMBOLS} symbols averaged")
     axes.set_ylabel("power (dB of mean carrier)")
-    axes.set_ylim(-90, 5)
+    axes.set_ylim(-70, 5)
     _finish(figure, axes, path, title, loc="lower left")

@@ -1,11 +1,13 @@
 """The error model against cases with known answers."""
 
 import math
+import re
+import types
 
 import numpy as np
 import pytest
 
-from flexcode import bench, coding, model
+from flexcode import bench, blocks, coding, model
 
 
 def mismatched(seed=1, spread=0.02):
@@ -49,11 +51,76 @@ def test_parked_stage_does_not_move():
     assert np.all(s[:, 0] == 1) and np.all(s[:, 8] == -1)
 
 
-def test_ideal_record_is_quantization_limited():
+def test_ideal_halves_give_the_quantization_floor_at_the_worst_carrier():
     halves = model.Halves.ideal()
-    value = model.mtpr(halves)
-    assert 43.5 <= value <= 45.6
-    assert model.mtpr(halves, "binary") == pytest.approx(value, abs=1e-9)
+    power = model.averaged_spectrum(halves)
+    assert model.mtpr_db(power) == pytest.approx(43.66, abs=0.01)
+    assert model.mean_mtpr_db(power) == pytest.approx(44.87, abs=0.01)
+    assert model.mtpr(halves) == model.mtpr_db(power)
+    assert model.mtpr(halves, "binary") == pytest.approx(model.mtpr(halves), abs=1e-9)
+
+
+def test_other_symbol_sets_stay_in_the_ideal_range():
+    halves = model.Halves.ideal()
+    for start in (3000, 5000, 7000):
+        power = model.averaged_spectrum(halves, seeds=range(start, start + model.SYMBOLS))
+        assert 42.8 <= model.mtpr_db(power) <= 43.9
+        assert 44.3 <= model.mean_mtpr_db(power) <= 44.9
+
+
+def test_one_record_reads_its_worst_carrier_far_below_the_average():
+    # seed 2026 alone, read as mean over mean and at its own worst carrier
+    halves = model.Halves.ideal()
+    one = model.power_spectrum(model.output(model.multitone(), halves))
+    averaged = model.mtpr(halves)
+    assert model.mean_mtpr_db(one) == pytest.approx(45.55, abs=0.01)
+    assert model.mtpr_db(one) == pytest.approx(37.91, abs=0.01)
+    assert averaged - model.mtpr_db(one) > 5
+    worst = [model.mtpr_db(model.power_spectrum(model.output(model.multitone(seed), halves)))
+             for seed in model.SYMBOL_SEEDS[:16]]
+    assert 35 < min(worst) and max(worst) < 42 and max(worst) < averaged
+
+
+def test_mtpr_reads_the_worst_missing_bin():
+    # active bins at 1, missing bins at 1e-5 but one at 1e-4: 40 dB worst, and the mean is known
+    for worst_bin in (model.MISSING[0], model.MISSING[-1]):
+        power = np.zeros(model.POINTS // 2 + 1)
+        power[list(model.ACTIVE)] = 1.0
+        power[list(model.MISSING)] = 1e-5
+        power[worst_bin] = 1e-4
+        assert model.mtpr_db(power) == pytest.approx(40.0, abs=1e-9)
+        assert model.worst_missing(power) == worst_bin
+        mean = (31 * 1e-5 + 1e-4) / 32
+        assert model.mean_mtpr_db(power) == pytest.approx(-10 * math.log10(mean), abs=1e-9)
+
+
+def test_active_bins_are_averaged():
+    power = np.zeros(model.POINTS // 2 + 1)
+    power[list(model.ACTIVE)] = np.linspace(1, 3, len(model.ACTIVE))
+    power[list(model.MISSING)] = 2e-4
+    assert model.mtpr_db(power) == pytest.approx(40.0, abs=1e-9)
+    assert model.mean_mtpr_db(power) == pytest.approx(40.0, abs=1e-9)
+
+
+def test_garbled_spectrum_fails():
+    power = np.ones(model.POINTS // 2 + 1)
+    with pytest.raises(model.ModelError):
+        model.mtpr_db(power[:-1])
+    for bad in (math.nan, -1.0, math.inf):
+        broken = power.copy()
+        broken[model.MISSING[3]] = bad
+        with pytest.raises(model.ModelError):
+            model.mtpr_db(broken)
+    with pytest.raises(model.ModelError):
+        model.mtpr_db(np.zeros(model.POINTS // 2 + 1))
+
+
+def test_spectrum_is_averaged_over_the_symbols():
+    halves = mismatched()
+    seeds = model.SYMBOL_SEEDS[:3]
+    each = [model.power_spectrum(model.output(model.multitone(seed), halves)) for seed in seeds]
+    assert np.allclose(model.averaged_spectrum(halves, seeds=seeds), np.mean(each, axis=0), rtol=1e-12, atol=0)
+    assert len(model.SYMBOL_SEEDS) == len(set(model.SYMBOL_SEEDS)) == 64
 
 
 def test_record_has_96_carriers_and_32_missing():
@@ -61,6 +128,7 @@ def test_record_has_96_carriers_and_32_missing():
     assert model.MISSING[0] == 35 and model.MISSING[-1] == 159
     codes = model.multitone()
     assert codes.size == 1024 and codes.min() > 0 and codes.max() < 255
+    assert not np.array_equal(codes, model.multitone(model.PHASE_SEED + 1))
     assert np.std(codes) == pytest.approx(127.5 / 6, rel=0.01)
     assert np.array_equal(codes, model.multitone())
 
@@ -110,29 +178,13 @@ def test_garbled_parameters_fail():
 
 def test_record_must_be_whole():
     with pytest.raises(model.ModelError):
-        model.mtpr_db(np.zeros(1000))
-
-
-def test_areas_give_delay_and_charge():
-    current = model.Halves.ideal().current
-    delay = np.linspace(-30e-12, 30e-12, 16)
-    charge = np.linspace(0, 4e-15, 16)
-    found = {half: (-2 * current[index] * (delay[index] + 0.4e-9) + charge[index],
-                    2 * current[index] * (delay[index] + 0.4e-9) + charge[index], current[index])
-             for index, half in enumerate(model.HALVES)}
-    found_delay, found_charge = bench.switching_halves(found)
-    assert np.allclose(found_delay, delay - delay.mean(), rtol=0, atol=1e-18)
-    assert np.allclose(found_charge, charge, rtol=0, atol=1e-24)
-
-
-def test_sense_sources_go_on_every_pair():
-    text = (bench.ROOT / "spice" / "flexcode.spice").read_text()
-    sensed = bench.sensed(text)
-    for half in model.HALVES:
-        assert f"Vsense_p{half} sp_{half} outp 0" in sensed
-        assert f"Vsense_n{half} sn_{half} outn 0" in sensed
-    with pytest.raises(SystemExit):
-        bench.sensed(text.replace("Xsw_3b", "Xswitch_3b"))
+        model.power_spectrum(np.zeros(1000))
+    with pytest.raises(model.ModelError):
+        model.power_spectrum(np.full(model.POINTS, math.nan))
+    with pytest.raises(model.ModelError):
+        model.steering([0, 256])
+    with pytest.raises(model.ModelError):
+        model.steering([1.5])
 
 
 def test_halves_table_reads_back(tmp_path):
@@ -147,3 +199,182 @@ def test_halves_table_reads_back(tmp_path):
     (tmp_path / "garbled.txt").write_text("\n".join(lines[:3] + [lines[3] + " extra"] + lines[4:]) + "\n")
     with pytest.raises(model.ModelError):
         model.Halves.read(tmp_path / "garbled.txt")
+
+
+# block simulations behind the model
+
+def clock_record(time, vdd=1.8):
+    """The switching run's clock at the pin, as its deck writes it."""
+    start, cycles = blocks.switching_schedule()
+    points = [(0.0, 0.0)]
+    for rise in [blocks.SWITCH_FIRST_RISE] + [rise for rise, _, _ in cycles]:
+        points += [(rise, 0), (rise + blocks.EDGE, vdd), (rise + blocks.SWITCH_HIGH, vdd),
+                   (rise + blocks.SWITCH_HIGH + blocks.EDGE, 0)]
+    return np.interp(time, *zip(*points))
+
+
+def switching_record(delay, charge, current, skip=None, output_lag=120e-12):
+    """Each half's I_p - I_n in the switching run, stepping delay[h] after its falling clock edge and adding
+    charge[h] in a narrow pulse 1 ns later, and the load currents' I_p - I_n, which follow the halves
+    output_lag later. skip names a half whose select never acts."""
+    start, cycles = blocks.switching_schedule()
+    time = np.arange(0, cycles[-1][0] + blocks.SWITCH_CYCLE + 2e-9, 2e-12)
+    halves, output = {}, np.zeros(time.size)
+    for index, half in enumerate(model.HALVES):
+        level = 2 * start[half] - 1
+        for lag, record in ((0.0, halves.setdefault(half, np.zeros(time.size))), (output_lag, output)):
+            moving = level
+            record += moving * current[index]
+            for rise, changes, _ in cycles:
+                if half == skip or half not in changes or 2 * changes[half] - 1 == moving:
+                    continue
+                edge = rise + blocks.SWITCH_HIGH + blocks.EDGE / 2 + lag
+                step = 2 * changes[half] - 1 - moving
+                # a 20 ps ramp centred on the move, whose area is that of a step at its centre
+                record += step * current[index] * np.clip((time - edge - delay[index]) / 20e-12 + 0.5, 0, 1)
+                width = 30e-12
+                record += charge[index] * np.exp(-0.5 * ((time - edge - 1e-9) / width) ** 2) / (width * math.sqrt(2 * math.pi))
+                moving = 2 * changes[half] - 1
+    return time, clock_record(time), halves, output
+
+
+def test_switching_areas_give_delay_and_charge():
+    current = blocks.NOMINAL
+    delay = 500e-12 + np.linspace(-30e-12, 30e-12, 16)
+    charge = np.linspace(-1e-15, 3e-15, 16)
+    switching = blocks.Switching(*switching_record(delay, charge, current), 1.8)
+    assert np.allclose(switching.current, current, rtol=1e-9, atol=0)
+    assert np.allclose(switching.delay, delay, rtol=0, atol=0.02e-12)
+    assert np.allclose(switching.charge, charge, rtol=0, atol=0.02e-15)
+    assert np.allclose(switching.relative_delay, delay - np.mean(delay), rtol=0, atol=0.02e-12)
+    up, down = switching.up["1a"], switching.down["1a"]
+    assert up == pytest.approx(-2 * current[0] * delay[0] + charge[0], rel=1e-6)
+    assert down == pytest.approx(2 * current[0] * delay[0] + charge[0], rel=1e-6)
+
+    # the b halves' step on the load current, weighted by current, and the output's own lag
+    b_halves = slice(8, 16)
+    expected = current[b_halves] @ delay[b_halves] / current[b_halves].sum() + 120e-12
+    assert switching.common_delay == pytest.approx(expected, abs=0.05e-12)
+
+
+def test_early_half_reads_its_lead():
+    # stage 2 moving with its select, 1 ns after the rising edge, is 4 ns early
+    delay = np.full(16, 500e-12)
+    delay[[1, 9]] = blocks.SELECT_DELAY + blocks.EDGE - blocks.SWITCH_HIGH - blocks.EDGE / 2
+    switching = blocks.Switching(*switching_record(delay, np.zeros(16), blocks.NOMINAL), 1.8)
+    assert switching.delay[1] == pytest.approx(-3.95e-9, abs=0.02e-12)
+    assert switching.relative_delay[1] < -3.4e-9 < 0.4e-9 < switching.relative_delay[0]
+
+
+def test_half_that_does_not_move_fails():
+    record = switching_record(np.full(16, 500e-12), np.zeros(16), blocks.NOMINAL, skip="3b")
+    with pytest.raises(blocks.BlockError, match="3b"):
+        blocks.Switching(*record, 1.8)
+    time, clock, halves, output = switching_record(np.full(16, 500e-12), np.zeros(16), blocks.NOMINAL)
+    with pytest.raises(blocks.BlockError, match="falling clock edge"):
+        blocks.Switching(time, np.zeros_like(clock), halves, output, 1.8)
+    del halves["5a"]
+    with pytest.raises(blocks.BlockError, match="5a"):
+        blocks.Switching(time, clock, halves, output, 1.8)
+
+
+def test_halves_cross_with_the_outputs_held_then_the_output_steps():
+    start, cycles = blocks.switching_schedule()
+    levels = dict(start)
+    moves = {half: [] for half in model.HALVES}
+    for rise, changes, purpose in cycles:
+        before = sum((2 * levels[half] - 1) * blocks.NOMINAL[index] for index, half in enumerate(model.HALVES))
+        for half, level in changes.items():
+            if purpose == "halves":
+                moves[half].append(level)
+        levels.update(changes)
+        after = sum((2 * levels[half] - 1) * blocks.NOMINAL[index] for index, half in enumerate(model.HALVES))
+        if purpose == "halves":
+            assert after == pytest.approx(before, abs=1e-12)
+        else:
+            assert after - before == pytest.approx(2 * blocks.NOMINAL[8:].sum(), rel=1e-12)
+    assert all(sorted(found) == [0, 1] for found in moves.values())
+    assert [purpose for _, _, purpose in cycles] == ["halves", "halves", "output"]
+    rises = [rise for rise, _, _ in cycles]
+    assert np.allclose(np.diff(rises), blocks.SWITCH_CYCLE) and rises[0] > blocks.SWITCH_FIRST_RISE
+
+
+def test_sense_sources_go_on_every_pair():
+    text = (bench.ROOT / "spice" / "switch_core.spice").read_text()
+    sensed = blocks.sensed(text)
+    for half in model.HALVES:
+        assert f"Vsense_p{half} sp_{half} outp 0" in sensed
+        assert f"Vsense_n{half} sn_{half} outn 0" in sensed
+    with pytest.raises(blocks.BlockError):
+        blocks.sensed(text.replace("Xsw_3b", "Xswitch_3b"))
+
+
+def test_block_decks_take_the_macro_as_it_is_instanced():
+    array = blocks.core_lines(r"X(bias|array|trim_\d[ab])\s")
+    assert len(array) == 8 and any(line.startswith("Xtrim_3b ") and " h3b avdd 0 trim_dac" in line for line in array)
+    assert not any(re.search(r"\bvss\b", line) for line in array)
+    switch = blocks.core_lines(r"Xswitch\s")
+    assert len(switch) == 1 and switch[0].endswith("outp outn dvdd 0 switch_core") and "+" not in switch[0]
+    loads = blocks.core_lines(r"(Xload_[pn]\d|Cwire_out[pn])\s")
+    assert len(loads) == 10 and all("res_high_po W=5.73 L=2.24" in line for line in loads if line.startswith("X"))
+    with pytest.raises(blocks.BlockError):
+        blocks.core_lines(r"Xnothing\s")
+
+
+def test_block_decks_hold_what_the_model_needs(tmp_path):
+    run = types.SimpleNamespace(corner="tt", header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                                folder=tmp_path)
+    array = blocks.array_deck(run).splitlines()
+    assert array.index(f".include {run.header}") < array.index(".temp 27") < array.index(f".include {run.netlist}")
+    assert len([line for line in array if line.startswith("Vhold_")]) == 16
+    assert len([line for line in array if line.startswith("Vtrim_")]) == 30
+    switching = blocks.switching_deck(run, np.full(16, 100e-15))
+    assert ".subckt switch_core" in switching and "Xdrv_2a d2a clk_drv" in switching
+    assert "Vsense_p1a sp_1a outp 0" in switching
+    assert "Ihalf_1a h1a 0 0.001\n" in switching and "Ihalf_8b h8b 0 7.8125e-06\n" in switching
+    assert len(re.findall(r"(?m)^Vsel_\d[ab] sel_[ab]\d 0 pwl", switching)) == 16
+    assert len(re.findall(r"(?m)^Xbuf_[ab]\d sel_[ab]\d 0 0 dvdd dvdd d\d[ab] sky130_fd_sc_hd__buf_2$", switching)) == 16
+    assert "Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4" in switching
+    assert len(re.findall(r"(?m)^Xload_[pn]\d avdd out[pn] 0 sky130_fd_pr__res_high_po", switching)) == 8
+
+
+def test_wire_on_the_half_nodes():
+    wire = blocks.wire_capacitance()
+    assert wire[0] == pytest.approx(60e-15) and wire[8] == pytest.approx(60e-15) and wire[7] == pytest.approx(20e-15)
+    assert blocks.spice_number("2.5p") == pytest.approx(2.5e-12)
+    assert blocks.spice_number("1meg") == pytest.approx(1e6)
+    assert blocks.spice_number("1.3067e-13") == pytest.approx(1.3067e-13)
+    with pytest.raises(blocks.BlockError):
+        blocks.spice_number("fast")
+
+
+def test_net_area_is_signed():
+    # v_d steps up by 2 mV 0.6 ns after the edge, then a 1 pV.s bump
+    time = np.arange(0, 20e-9, 1e-12)
+    edge = 2e-9
+    for sign in (1, -1):
+        v_d = sign * np.where(time >= edge + 0.6e-9, 2e-3, 0.0)
+        v_d = v_d + np.where((time >= edge + 1e-9) & (time < edge + 1.5e-9), 2e-3, 0.0)
+        area = blocks.net_area(time, v_d, edge, bench.GLITCH_SETTLED)
+        assert area == pytest.approx(-sign * 2e-3 * 0.6e-9 + 1e-12, abs=5e-15)
+
+
+def test_model_area_holds_the_common_delay():
+    # ideal halves: only the settled step held for t_0 is left
+    codes = [127, 128, 127]
+    areas = blocks.model_areas(codes, model.Halves.ideal(), 0.5e-9)
+    assert areas[1] == pytest.approx(-50 * 2 * model.UNIT * 0.5e-9, rel=1e-12)
+    assert areas[2] == pytest.approx(50 * 2 * model.UNIT * 0.5e-9, rel=1e-12)
+    late = model.Halves(model.Halves.ideal().current, np.r_[20e-12, np.full(15, -20e-12 / 15)], np.zeros(16))
+    step = blocks.model_areas([0, 255], late, 0.0)
+    assert step[1] == pytest.approx(-50 * 2 * late.current[0] * 20e-12 + 50 * 2 * late.current[1:] @ late.delay[1:])
+
+
+def test_largest_picks_the_magnitude_in_either_order():
+    assert blocks.largest([0.1, -0.3, 0.2]) == (pytest.approx(0.3), 1)
+    assert blocks.largest([0.2, 0.3, -0.1]) == (pytest.approx(0.3), 1)
+    assert blocks.largest([-0.3, 0.1]) == (pytest.approx(0.3), 0)
+    assert blocks.largest([0.1, -0.3]) == (pytest.approx(0.3), 1)
+    for bad in ([], [0.1, math.nan], [[0.1]]):
+        with pytest.raises(blocks.BlockError):
+            blocks.largest(bad)

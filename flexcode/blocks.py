@@ -1,0 +1,439 @@
+"""Block simulations behind the error model: the source array for I_h, the switching core for d_h and q_h."""
+
+import re
+import resource
+import subprocess
+
+import numpy as np
+
+from flexcode import bench, coding, measure, model, ngspice, trim
+
+EDGE = bench.EDGE
+NOMINAL = np.array([coding.HALF_UNITS[int(half[0]) - 1] * model.UNIT for half in model.HALVES])
+
+# The array's half nodes are held here while their capacitance is read, before the switching core
+# has given the real common-node levels. 0.8 V is the budget's common node at ss_cold, and the
+# capacitance moves by a few percent over the common node's range.
+CAPACITANCE_LEVEL = 0.8
+CAPACITANCE_FREQUENCY = 100e6
+
+# Switching core run, three cycles (see switching_schedule). The high phase is the real clock's
+# 5 ns, so a half that moves early shows its whole lead, and the low phase is cut to 3 ns, which
+# still leaves each move 4 ns to settle. The step ceiling only bounds the flat stretches, since the
+# truncation error sets the step through every edge: 1 ns and 0.2 ns agree within 0.04 fC on every
+# area at tt.
+SWITCH_CYCLE = 8e-9
+SWITCH_HIGH = 4.9e-9 + EDGE
+SWITCH_FIRST_RISE = 0.1e-9
+SELECT_DELAY = 1e-9
+SWITCH_SETTLE = 0.5e-9
+SWITCH_STEP = 1e-9
+
+# The half nodes at the tester's conditions come from a short transient that reads them after the
+# first rising clock edge, not from an operating point, because a latch that holds while clk is low
+# (one of the planted faults) has no defined state in an operating point with clk low.
+TESTER_STOP = 3e-9
+
+
+class BlockError(RuntimeError):
+    """A block simulation failed or gave a record that the model can't use."""
+
+
+# lines of the macro's own netlist
+
+def core_lines(pattern):
+    """Lines of the flexcode_core subcircuit whose instance name matches pattern, with vss as ground."""
+    text = (bench.ROOT / "spice/flexcode.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt flexcode_core\b.*?^\.ends flexcode_core", text)
+    if not body:
+        raise BlockError("spice/flexcode.spice has no flexcode_core subcircuit")
+    statements = re.sub(r"\n\+", " ", body[0]).splitlines()
+    lines = [re.sub(r"\bvss\b", "0", line) for line in statements if re.match(pattern, line)]
+    if not lines:
+        raise BlockError(f"flexcode_core has no instance matching {pattern}")
+    return lines
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumk])?\w*", word.lower())
+    if not match:
+        raise BlockError(f"{word!r} is not a SPICE number")
+    scale = 1e6 if match[2] == "meg" else SPICE_SCALE.get(match[2], 1.0)
+    return float(match[1]) * scale
+
+
+def wire_capacitance():
+    """The macro's estimated wire on each half node, by half."""
+    found = {}
+    for line in core_lines(r"Cwire_h\d[ab]\s"):
+        name, node, ground, value = line.split()[:4]
+        found[node[1:]] = spice_number(value)
+    if set(found) != set(model.HALVES):
+        raise BlockError(f"wire estimates for halves {sorted(found)}, not all 16")
+    return np.array([found[half] for half in model.HALVES])
+
+
+# source array with its bias and trim DACs
+
+def array_deck(run):
+    """Bias, array and trim DACs as the macro instances them, each half's drain held by its own source."""
+    holds = [f"Vhold_{half} h{half} 0 dc {CAPACITANCE_LEVEL:g} ac 0" for half in model.HALVES]
+    bits = [f"Vtrim_{name}{bit} trim_{name}{bit} 0 dc {{vdd*{(trim.TRIM_MID >> bit) & 1}}}"
+            for name in trim.TRIMMED for bit in range(trim.TRIM_BITS)]
+    return "\n".join([
+        f"* FlexCode source array at {run.corner}",
+        f".include {run.header}",
+        f".temp {trim.TESTER_TEMP:g}",
+        f".param vdd={trim.TESTER_VDD:g}",
+        f".include {run.netlist}",
+        "Vavdd avdd 0 {vdd}",
+        "Iref avdd iref 125u",
+        *core_lines(r"X(bias|array|trim_\d[ab])\s"),
+        *bits,
+        *holds,
+        ".end",
+    ])
+
+
+class SourceArray:
+    """The array block in an ngspice session: supply, temperature, drain levels and trim codes."""
+
+    def __init__(self, run, session):
+        self.session = session
+        deck = run.folder / "array.sp"
+        deck.write_text(array_deck(run) + "\n")
+        session.load(deck)
+        self.vdd = trim.TESTER_VDD
+        self.trims = dict.fromkeys(trim.TRIMMED, trim.TRIM_MID)
+
+    def set_conditions(self, vdd, temp, levels):
+        """Supply, temperature and the level of each half's drain, a halves first."""
+        if len(levels) != len(model.HALVES):
+            raise BlockError(f"{len(levels)} drain levels for 16 halves")
+        self.session.command(f"option temp={temp:g}")
+        self.session.command(f"alter vavdd dc={vdd:g}")
+        self.vdd = vdd
+        self.set_trims(self.trims)
+        for half, level in zip(model.HALVES, levels):
+            self.session.command(f"alter vhold_{half} dc={level:.6g}")
+
+    def set_trims(self, codes):
+        for name in trim.TRIMMED:
+            for bit in range(trim.TRIM_BITS):
+                self.session.command(f"alter vtrim_{name}{bit} dc={self.vdd * ((codes[name] >> bit) & 1):g}")
+        self.trims = dict(codes)
+
+    def currents(self):
+        """I_h of the 16 halves from one operating point. ngspice counts a source's current from its + node
+        through the source, so a half that sinks current reads negative."""
+        self.session.command("op")
+        return np.array([-self.session.vector(f"vhold_{half}#branch")[0] for half in model.HALVES])
+
+    def capacitances(self):
+        """Small-signal capacitance of each half node, with the other half nodes held still.
+
+        ngspice solves an operating point for every ac analysis, so the nodes are driven in two groups,
+        the a halves and then the b halves, in place of 16 analyses of one node each. The half buses
+        of one side couple to each other by a few fF at most, and most of the coupling is between a
+        and b halves, which the groups keep apart."""
+        found = {}
+        for side in "ab":
+            group = [half for half in model.HALVES if half.endswith(side)]
+            for half in group:
+                self.session.command(f"alter @vhold_{half}[acmag]=1")
+            self.session.command(f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}")
+            for half in group:
+                self.session.command(f"let susceptance = imag(vhold_{half}#branch)")
+                found[half] = -self.session.vector("susceptance")[0] / (2 * np.pi * CAPACITANCE_FREQUENCY)
+                self.session.command(f"alter @vhold_{half}[acmag]=0")
+        found = np.array([found[half] for half in model.HALVES])
+        if np.any(found <= 0):
+            raise BlockError(f"a half node reads no capacitance: {found}")
+        return found
+
+
+def tester_trim(array, levels):
+    """The tester's routine at 27 C and 1.8 V on the model's settled output, R times sum of s_h I_h at
+    the tester's codes, with I_h from the array block at each trial's codes. Returns the written codes,
+    the first pass's errors and every error measured."""
+    array.set_conditions(trim.TESTER_VDD, trim.TESTER_TEMP, levels)
+    steering = model.steering(trim.tester_codes())
+
+    def measure_at(codes):
+        array.set_trims(codes)
+        halves = model.Halves.static(array.currents())
+        return dict(zip(trim.tester_codes(), bench.LOAD_OHMS * model.settled(steering, halves)))
+
+    return trim.tester_routine(measure_at)
+
+
+# switching core fed by ideal half currents
+
+def parked():
+    """Select level of each half at rest: half a on outp, half b on outn."""
+    return {half: int(half[-1] == "a") for half in model.HALVES}
+
+
+def switching_schedule():
+    """Select levels at the start, then (rising edge, select changes, what the cycle measures) for each cycle.
+
+    From rest, every half a moves to outn while every half b moves to outp, and the next cycle moves them
+    back. The two halves of a stage cross in opposite directions, so the outputs hold their level and
+    every half moves between two drains at the same level, as in the heavy RSD steps where large halves
+    move against small ones. A half node follows its drain a little, so a move that changed the output
+    would add a charge whose sign depends on the side the half was parked on. The third cycle moves the
+    b halves alone, which steps the output by half of full scale and gives the common delay of the load
+    current. The first rising edge is idle, so the latches settle from the operating point."""
+    a_halves = [half for half in model.HALVES if half.endswith("a")]
+    b_halves = [half for half in model.HALVES if half.endswith("b")]
+    cycles = [({**dict.fromkeys(a_halves, 0), **dict.fromkeys(b_halves, 1)}, "halves"),
+              ({**dict.fromkeys(a_halves, 1), **dict.fromkeys(b_halves, 0)}, "halves"),
+              (dict.fromkeys(b_halves, 1), "output")]
+    rises = SWITCH_FIRST_RISE + SWITCH_CYCLE * np.arange(1, len(cycles) + 1)
+    return parked(), [(rise, changes, purpose) for rise, (changes, purpose) in zip(rises, cycles)]
+
+
+LOADS = tuple(f"@r.xload_{side}{index}.rbody[i]" for side in "pn" for index in range(1, 5))
+SENSES = tuple(f"v.xswitch.vsense_{side}{half}#branch" for half in model.HALVES for side in "pn")
+
+
+def sensed(text):
+    """The switching core with a 0 V source between each switch pair and each output, so every half's
+    current can be read. The sources draw no mismatch."""
+    def insert(match):
+        half = match[2]
+        return (f"{match[1]} sp_{half} sn_{half} {match[3]}\n"
+                f"Vsense_p{half} sp_{half} outp 0\n"
+                f"Vsense_n{half} sn_{half} outn 0")
+
+    text, count = re.subn(r"(?m)^(Xsw_(\d[ab]) gp\S+ gn\S+ h\S+) outp outn (vss switch_pair_\d)\s*$", insert, text)
+    if count != len(model.HALVES):
+        raise BlockError(f"found {count} switch pairs on outp and outn in the switching core, not 16")
+    return text
+
+
+def _pwl(points):
+    return "pwl(" + " ".join(f"{time:.5g} {{vdd*{level}}}" for time, level in points) + ")"
+
+
+def switching_deck(run, capacitance, name="switching"):
+    """The switching core as the macro instances it, with its select buffers and output loads, fed by
+    ideal half currents. A transient at the corner writes each half's current into the outputs, the
+    load currents, the clock at the pin and the half nodes, and a short one at the tester's conditions
+    writes the half nodes again."""
+    start, cycles = switching_schedule()
+    rises = [SWITCH_FIRST_RISE] + [rise for rise, _, _ in cycles]
+    stop = rises[-1] + SWITCH_CYCLE + SELECT_DELAY + SWITCH_SETTLE
+    clock = [(0.0, 0)]
+    for rise in rises:
+        clock += [(rise, 0), (rise + EDGE, 1), (rise + SWITCH_HIGH, 1), (rise + SWITCH_HIGH + EDGE, 0)]
+
+    sources = []
+    for half in model.HALVES:
+        level = start[half]
+        points = [(0.0, level)]
+        for rise, changes, _ in cycles:
+            if changes.get(half, level) != level:
+                points += [(rise + SELECT_DELAY, level), (rise + SELECT_DELAY + EDGE, changes[half])]
+                level = changes[half]
+        sources.append(f"Vsel_{half} sel_{half[-1]}{half[0]} 0 {_pwl(points)}")
+
+    halves = [f"Ihalf_{half} h{half} 0 {current:.6g}" for half, current in zip(model.HALVES, NOMINAL)]
+    nodes = [f"Chalf_{half} h{half} 0 {value:.4g}" for half, value in zip(model.HALVES, capacitance)]
+    levels = " ".join(f"h{half}" for half in model.HALVES)
+    return "\n".join([
+        f"* FlexCode switching core at {run.corner}",
+        f".include {run.header}",
+        f".include {run.netlist}",
+        sensed(bench.project_text(bench.ROOT / "spice/switch_core.spice", run.folder)),
+        "Vavdd avdd 0 {vdd}",
+        "Vdvdd dvdd 0 {vdd}",
+        "Vbench bench 0 {vdd}",
+        f"Vclk clk_src 0 {_pwl(clock)}",
+        "Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4",
+        *sources,
+        *core_lines(r"Xbuf_[ab]\d\s"),
+        *core_lines(r"Xswitch\s"),
+        *halves,
+        *nodes,
+        *core_lines(r"(Xload_[pn]\d|Cwire_out[pn])\s"),
+        "Cload_p outp 0 2p",
+        "Cload_n outn 0 2p",
+        ".control",
+        "set num_threads=1",
+        "save clk " + levels + " " + " ".join(LOADS + SENSES),
+        f"tran {SWITCH_STEP:g} {stop:.5g}",
+        f"wrdata {name}.txt clk " + " ".join(LOADS + SENSES) + " " + levels,
+        "alter vavdd dc=" + f"{trim.TESTER_VDD:g}",
+        "alter vdvdd dc=" + f"{trim.TESTER_VDD:g}",
+        "alter vbench dc=" + f"{trim.TESTER_VDD:g}",
+        f"option temp={trim.TESTER_TEMP:g}",
+        f"tran {SWITCH_STEP:g} {TESTER_STOP:g}",
+        f"wrdata {name}_tester.txt {levels}",
+        ".endc",
+        ".end",
+    ])
+
+
+def _move_area(time, current, opens, edge, closes):
+    """Area of a current against an ideal step at the edge, with its levels before opens and before closes."""
+    before = measure.window_mean(time, current, opens - SWITCH_SETTLE, opens)
+    settled = measure.window_mean(time, current, closes - SWITCH_SETTLE, closes)
+    area = measure.window_area(time, current, opens, closes)
+    return area - before * (edge - opens) - settled * (closes - edge), before, settled
+
+
+class Switching:
+    """Each half's two moves in the switching run, against an ideal step at the falling clock edge.
+
+    halves holds each half's I_p - I_n, read between its pair and the outputs, and output the load
+    currents' I_p - I_n. E_up = -2 I D + q and E_down = 2 I D + q give the delay D of each half from
+    the falling clock edge at the pin to its pair's current, and its glitch charge q. The model takes D
+    less its mean. The common delay t_0 runs from the edge to the load current, so it also holds the
+    output time constant: the b halves' move to outp gives -dI t_0 + sum of their q."""
+
+    def __init__(self, time, clock, halves, output, vdd):
+        edges = measure.clock_edges(time, clock, vdd)
+        self.up, self.down, self.step = {}, {}, {}
+        common = None
+        for rise, changes, purpose in switching_schedule()[1]:
+            opens, closes = rise + SELECT_DELAY, rise + SWITCH_CYCLE + SELECT_DELAY
+            nominal = rise + SWITCH_HIGH + EDGE / 2
+            near = edges[np.abs(edges - nominal) < 1e-9]
+            if near.size != 1:
+                raise BlockError(f"no single falling clock edge near {nominal * 1e9:.4g} ns")
+            edge = near[0]
+            if purpose == "output":
+                area, before, settled = _move_area(time, output, opens, edge, closes)
+                if settled - before <= 0:
+                    raise BlockError(f"the output did not rise after {rise * 1e9:.4g} ns")
+                common = (area, settled - before, list(changes))
+                continue
+            for half, after in changes.items():
+                if half not in halves:
+                    raise BlockError(f"no current of half {half} in the switching run")
+                area, before, settled = _move_area(time, halves[half], opens, edge, closes)
+                # a half on outp adds to its I_p - I_n, so a move to outp must raise it
+                if (settled - before) * (2 * after - 1) <= 0:
+                    raise BlockError(f"half {half} did not move to {('outn', 'outp')[after]} after {rise * 1e9:.4g} ns")
+                (self.up if after else self.down)[half] = area
+                self.step.setdefault(half, []).append(abs(settled - before) / 2)
+        missing = [half for half in model.HALVES if half not in self.up or half not in self.down]
+        if missing or common is None:
+            raise BlockError(f"the switching run lacks moves of halves {missing} or the output step")
+        self.current = np.array([np.mean(self.step[half]) for half in model.HALVES])
+        up = np.array([self.up[half] for half in model.HALVES])
+        down = np.array([self.down[half] for half in model.HALVES])
+        self.delay = (down - up) / (4 * self.current)
+        self.charge = (up + down) / 2
+        self.relative_delay = self.delay - np.mean(self.delay)
+        area, rise, moved = common
+        self.common_delay = float((sum(self.charge[model.HALVES.index(half)] for half in moved) - area) / rise)
+
+
+def node_levels(time, nodes, opens):
+    """Each half node's level over SWITCH_SETTLE before opens, by half."""
+    return np.array([measure.window_mean(time, nodes[half], opens - SWITCH_SETTLE, opens) for half in model.HALVES])
+
+
+def run_switching(run, capacitance, name="switching", minutes=10):
+    """The switching run in batch ngspice, since the session holds the array. Returns the Switching
+    record and the half nodes' levels at the corner and at the tester's conditions."""
+    deck = run.folder / f"{name}.sp"
+    deck.write_text(switching_deck(run, capacitance, name) + "\n")
+    log = run.folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.splitlines() if ngspice.ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise BlockError(f"ngspice failed on {deck} ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
+    nodes = [f"h{half}" for half in model.HALVES]
+    columns = measure.read_columns(run.folder / f"{name}.txt", ["clk", *LOADS, *SENSES, *nodes])
+    loads = [np.abs(columns[load]) for load in LOADS]
+
+    # a source's branch current flows from its + node, the pair side, into the output
+    halves = {half: columns[f"v.xswitch.vsense_n{half}#branch"] - columns[f"v.xswitch.vsense_p{half}#branch"]
+              for half in model.HALVES}
+    switching = Switching(columns["time"], columns["clk"], halves, sum(loads[:4]) - sum(loads[4:]), run.vdd)
+    first = switching_schedule()[1][0][0] + SELECT_DELAY
+    levels = node_levels(columns["time"], {half: columns[f"h{half}"] for half in model.HALVES}, first)
+    tester = measure.read_columns(run.folder / f"{name}_tester.txt", nodes)
+    tester_levels = node_levels(tester["time"], {half: tester[f"h{half}"] for half in model.HALVES}, TESTER_STOP)
+    return switching, levels, tester_levels
+
+
+def cpu_seconds():
+    """User and system time of this process and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Blocks:
+    """Both block simulations at the run's corner and draw, and the model's halves from them.
+
+    The array's half nodes are held at the levels that the switching core gives them with nominal
+    half currents, read from the switching run at the corner and at the tester's conditions."""
+
+    def __init__(self, run, session):
+        self.cpu = {}
+        start = cpu_seconds()
+        self.array = SourceArray(run, session)
+        self.array.set_conditions(run.vdd, run.temp, [CAPACITANCE_LEVEL] * len(model.HALVES))
+        self.capacitance = self.array.capacitances() + wire_capacitance()
+        self.cpu["array load and node capacitance"] = cpu_seconds() - start
+
+        start = cpu_seconds()
+        self.switching, self.levels, self.tester_levels = run_switching(run, self.capacitance)
+        self.cpu["switching core"] = cpu_seconds() - start
+
+        start = cpu_seconds()
+        self.trims, self.first, self.measured = tester_trim(self.array, self.tester_levels)
+        self.cpu["tester's trim on the array"] = cpu_seconds() - start
+
+        start = cpu_seconds()
+        self.array.set_conditions(run.vdd, run.temp, self.levels)
+        self.array.set_trims(self.trims)
+        self.halves = model.Halves(self.array.currents(), self.switching.relative_delay, self.switching.charge)
+        self.cpu["array at the corner"] = cpu_seconds() - start
+
+    def untrimmed(self):
+        """The halves with every trim DAC back at mid code, switching kept. The array keeps its trims."""
+        self.array.set_trims(dict.fromkeys(trim.TRIMMED, trim.TRIM_MID))
+        current = self.array.currents()
+        self.array.set_trims(self.trims)
+        return model.Halves(current, self.switching.relative_delay, self.switching.charge)
+
+
+# dynamic agreement
+
+def net_area(time, v_d, edge, settled_window, span=10e-9):
+    """Net area of v_d less its settled level after a transition, over span from its falling edge, in V.s.
+
+    The settled level is the mean over settled_window, given from the edge. Signed, unlike
+    measure.glitch_impulse."""
+    settled = measure.window_mean(time, v_d, edge + settled_window[0], edge + settled_window[1])
+    return measure.window_area(time, np.asarray(v_d, dtype=float) - settled, edge, edge + span)
+
+
+def model_areas(codes, halves, common_delay, ohms=bench.LOAD_OHMS):
+    """The model's area of v_d for each transition of a record, R A[n] - dV t_0, in V.s.
+
+    A[n] uses delays less their mean, and the output moves t_0 after the falling edge on average, so
+    the settled step dV = R (y[n] - y[n-1]) is missing from it for t_0. The record is periodic."""
+    s = model.steering(codes)
+    y = model.settled(s, halves)
+    return ohms * (model.error_area(s, halves) - (y - np.roll(y, 1)) * common_delay)
+
+
+def largest(values):
+    """Largest magnitude of a list of numbers and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise BlockError("largest() needs one or more finite numbers")
+    index = int(np.argmax(np.abs(values)))
+    return float(abs(values[index])), index
