@@ -15,6 +15,7 @@ print(f"""* FlexCode glitch impulse of the one-code steps that move a half of st
 * RSD codes {' '.join(map(str, rsd))}
 * binary codes {' '.join(map(str, binary))}
 {bench.code_sources(codes, modes)}
+{bench.CLOCKED_OPTIONS}
 
 .control
 set num_threads=1

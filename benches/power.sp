@@ -14,9 +14,12 @@ Vcode1 code1_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 Vcode0 code0_src 0 pulse(0 {vdd} 15n 100p 100p 9.9n 20n)
 Vbinary binary_src 0 0
 
+* KLU is faster than the default solver on clocked runs of the macro
+.options klu
+
 .control
 set num_threads=1
 tran 0.1n 300n
-wrdata power.txt v(avdd) i(vavdd) v(dvdd) i(vdvdd)
+wrdata power.txt v(avdd) i(vavdd) v(dvdd) i(vdvdd) v(outp) v(outn)
 .endc
 .end

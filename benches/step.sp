@@ -13,6 +13,9 @@ Vcode1 code1_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
 Vcode0 code0_src 0 pwl(0 0 45n 0 45.1n {vdd} 85n {vdd} 85.1n 0)
 Vbinary binary_src 0 0
 
+* KLU is faster than the default solver on clocked runs of the macro
+.options klu
+
 .control
 set num_threads=1
 tran 0.1n 146n

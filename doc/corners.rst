@@ -2,7 +2,7 @@ Corners and crossings
 =====================
 
 CI runs every row at the three corners of the specification. Before the corners count as closed,
-each block's shortest bench also runs once at four crossings that the supply, temperature and
+each block's shortest bench also runs once at five crossings that the supply, temperature and
 passive ranges allow. `make crossings` runs them from benches/crossings.toml, which adds these
 corners to the macro's configuration and is never run by CI.
 
@@ -49,13 +49,20 @@ corners to the macro's configuration and is never run by CI.
      - 1.98 V
      - 105 C
      - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
 
 The blocks and their benches are the bias, source array and trim DACs (array_dc, with the half
-nodes held at 0.8 V and the extracted array), the switch drivers and pairs (switch_tran) and the
-coder in d_cosim (coder_cosim). The main corners come from
-`signoff sim signoff/flexcode.toml array_dc switch_tran coder_cosim --corner tt,ss_cold,ff_hot`
-and the crossings from `make crossings`, both on the design as committed with this file. No block
-stopped working or missed a budget at any crossing, so no case was added to the rows.
+nodes held at 0.8 V and the extracted array), the switching core of clock buffer, drivers and pairs
+(switch_tran) and the coder in d_cosim (coder_cosim). The main corners come from
+`signoff sim signoff/flexcode.toml BENCH --corner tt,ss_cold,ff_hot` for each of the three benches
+and the crossings from `make crossings`, both run on the design as committed with this file. The
+ff_cold crossing, where the latches close soonest after the rising edge, was added after the review
+of the signed-off design (item R15). No block stopped working or missed a budget at any crossing, so no case was added to the
+rows.
 
 Bias, array and trim DACs
 -------------------------
@@ -97,7 +104,7 @@ bit turns off.
      - 0.163
      - 3.998
      - 0.718
-     - 0.90 to 1.14
+     - 0.90 to 1.13
    * - ss_lowv_hot
      - 0.194
      - 0.178
@@ -116,10 +123,20 @@ bit turns off.
      - 3.998
      - 0.718
      - 0.90 to 1.14
+   * - ff_cold
+     - 0.151
+     - 0.376
+     - 4.001
+     - 0.768
+     - 0.81 to 1.04
 
 The smallest cascode margin belongs to the bias reference cascode, whose drain sits on vb. The
 array's own cascodes keep at least 0.22 V everywhere. The res and cap crossings give the same
-figures as their main corners, because no resistor sets a level in these blocks any more.
+figures as their main corners, because no resistor sets a level in these blocks any more. At
+ff_cold the steps where bit 3 or bit 4 turns on (codes 7 to 8 and 15 to 16) are 0.81 of a nominal
+step. The tester trims at 27 C and
+measures the steps it relies on, so this only moves the held codes' currents with temperature,
+which the array current and INL rows cover at the corners.
 
 Switch drivers and pairs
 ------------------------
@@ -195,14 +212,27 @@ and 0.6 ns (at ss_cold), and the latch must close within 0.3 ns of the rising ed
      - yes
      - 0.165
      - 1.54
+   * - ff_cold
+     - 6.1
+     - 0.274
+     - 0.971
+     - 33.3
+     - yes
+     - 0.153
+     - 1.16
 
-The latch closes 0.319 ns after the rising edge at ss_cold. The 0.3 ns budget applies at ff_hot,
-where the coder's selects move soonest, and the coder's slower clock to output at ss_cold leaves
-the hold margin larger there. The block bench's loads are plain resistors and capacitors, so the
-res and cap crossings match their main corners.
+The hold budget assumes that the latches close within 0.3 ns of the rising edge where the coder's
+selects move soonest. The kit's cells are fastest at ff, 1.95 V and -40 C (the flow's fast library
+ff_n40C_1v95), and the latches close soonest at the ff_cold crossing too, 0.153 ns after the edge,
+which leaves 0.15 ns of the 0.3 ns budget. At ff_hot they close after 0.165 ns. The latch closes
+0.319 ns after the edge at ss_cold, past the budget, but there the coder's selects move about three times
+later than at the fast library (3.0 to 3.2 times on the routed select paths), so the hold margin is
+larger. The block bench's loads are
+plain resistors and capacitors, so the res and cap crossings match their main corners.
 
 Coder
 -----
 
-The coder's d_cosim bench gave no mismatch at all seven corners, with the selects 1.065 ns after
-the rising edge, which is the wrapper's output bridge delay and does not depend on the corner.
+The coder's d_cosim bench gave no mismatch at all eight corners, in RSD mode and for a binary-mode
+sample and the mode change after it, with the selects 1.065 ns after the rising edge, which is the
+wrapper's output bridge delay and does not depend on the corner.

@@ -133,16 +133,19 @@ single corners. Those findings follow the same form.
        corner and crossing (doc/corners.rst), and glitch_impulse holds the whole macro.
    * - R13
      - The selects must hold until 0.8 ns after the rising edge at the fast corner and settle within
-       3 ns of it at the slow corner, with a 5 % derate, so a path may be at most about 3.4 times
-       slower at ss_n40C_1v60 than at ff_100C_1v95. The kit's gates run 2.5 to 3.2 times slower
-       there and its flops 3.0 to 4.2 (a set flop into 14 fF, 1.34 ns against 0.33 ns). The stock
-       hold repair left all sixteen selects about 0.25 ns short.
+       3 ns of it at the slow corner, with a 5 % derate, so a path may be at most 3.39 times slower
+       at ss_n40C_1v60 than at ff_n40C_1v95 (2.857 ns against 0.842 ns). On the routed coder the
+       kit's gates run 2.6 to 3.9 times slower there (inv_1, buf_1, dlygate4sd3_1, clkbuf_16) and
+       its reset flops 3.2 to 3.4 (dfrtp_1 clock to output, 0.83 ns against 0.27 ns into 14 fF),
+       and a set flop takes 1.37 ns against 0.36 ns. The stock hold repair left all sixteen selects
+       about 0.25 ns short. These ratios were first read against ff_100C_1v95, which is not the
+       fastest library (R15).
      - medium
      - The flow keeps set flops out of synthesis (a reset flop between inverters takes their
-       place), buffers each select port with dlygate4sd3_1 and leaves the inputs unbuffered. The
-       window itself is unchanged. Its hold slack is thin (about 0.01 ns), and a faster flop or
-       a tighter latch close would widen it.
-     - coder_hold_slack and coder_setup_slack, from OpenSTA on the routed coder at each corner.
+       place), buffers each select port with dlygate4sd3_1, adds one buf_1 ahead of each port
+       buffer after the clock tree (R15) and leaves the inputs unbuffered. The window itself is
+       unchanged.
+     - coder_hold_slack and coder_setup_slack, from OpenSTA on the routed coder at four libraries.
    * - R14
      - Block simulations of the drivers and pairs in their own deck draw their mismatch in another
        order than the macro, so the model would not be on the agreement bench's draw. And with the
@@ -152,6 +155,62 @@ single corners. Those findings follow the same form.
      - The model's parameters come from the macro itself, with a 0 V source between each pair and
        each output, so they share its draw. The tester's routine runs on the model's settled output
        with the half currents read at each trial code, one operating point a measurement. A draw
-       now costs 12 to 22 s.
+       now costs 12 to 22 s. This made model_agreement a near self-comparison, and R17 replaced it
+       with block simulations.
      - model_agreement at every corner (at most 0.0014 LSB in the CI run of commit bf3aacd), and
        the CPU time that .ci/run prints (122.3 minutes in that run).
+
+The signed-off design was reviewed once more, from its netlists, benches, model, layout script and
+flow, with the routed coder timed at four libraries and the MTPR record recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The flow timed its fast corner at ff_100C_1v95, but at 1.95 V the cold library is the faster
+       one. OpenSTA on the routed coder gave a hold slack of -0.025 ns at ff_n40C_1v95 (sel_a[3]
+       against the 0.8 ns bound), so coder_hold_slack passed only because of the library chosen.
+       The clocked benches can't see it, since d_cosim moves the selects 1.0 ns after every edge.
+     - medium
+     - The flow's fast corner is ff_n40C_1v95 and its slow corner stays ss_n40C_1v60. One buf_1
+       ahead of each select's port buffer, placed after the clock tree and kept from later
+       resizing, adds about 50 ps at the fast library, and the repair after global routing is
+       skipped because its wire estimate undid that fix. The binary pin is timed as a data input.
+       The latches close 0.153 ns after the rising edge at ff, 1.98 V and -40 C, inside the
+       0.3 ns that the hold budget assumes.
+     - coder_setup_slack and coder_hold_slack, the worst over ss_n40C_1v60, ff_n40C_1v95,
+       ss_100C_1v60 and ff_100C_1v95, which benches/flow.py prints library by library. The
+       ff_cold crossing of switch_tran (doc/corners.rst).
+   * - R16
+     - MTPR was the mean power of the active bins over the mean of the missing bins on one
+       1024-point record (phase seed 2026). With ideal halves that read 45.55 dB, while the worst
+       empty carrier of the same record was 37.91 dB, below the 38 dB row, because one record's
+       quantization noise in a single bin spreads like an exponential variable.
+     - high
+     - The power spectrum is averaged over 64 symbols, each a 1024-point record with its own phase
+       seed (2026 to 2089), and MTPR is read at the worst empty carrier, with the mean over the empty
+       carriers printed beside it. rsd_gain uses the same reading. Ideal halves give 43.66 dB at
+       the worst carrier and 44.87 dB on average.
+     - mtpr, and tests/test_model.py, which holds the ideal halves' worst-carrier and mean figures
+       for the 64 symbols and shows that single records read 36.5 to 41.8 dB at their worst
+       carrier.
+   * - R17
+     - The agreement bench took the model's half currents from 0 V sense sources in the same macro,
+       draw and operating point as the transistor figure that it was compared with. The load
+       currents equal the sum of the sensed currents, so the 0.001 LSB figure could not fail, and
+       the delays and glitch charges behind MTPR were never held against a transistor record.
+     - medium
+     - The model takes I_h from the source array with its bias and trim DACs alone, every drain held
+       at the common-node level that the switching core gives, at the trim codes that the tester's
+       routine writes on the model's settled output. d_h, q_h and the common delay come from the
+       switching core alone, fed by ideal half currents. The agreement bench runs at no mismatch
+       and holds that model against the whole macro at 33 codes and through the glitch bench's 28
+       transitions.
+     - model_agreement at every corner, and dynamic_difference_pvs, which the agreement bench
+       prints without a limit.

@@ -156,11 +156,12 @@ ceiling the down move of half 1a read 815.7 fC against 792.5 fC at 0.1 ns, and t
 glitch charge changed sign, because the trapezoid rule had too few points on the settling tail. The
 run uses 0.2 ns, which agrees with 0.1 ns within 4 fC on half 1a and within 1.5 fC on the glitch
 charge of every half, for 7.1 s of CPU against 7.6 s. These figures come from the switching run
-alone at tt with no mismatch, at the three ceilings, while the model bench was built.
+alone at tt with no mismatch, at the three ceilings, while the model bench was built. That run was
+in the whole macro and has since been replaced by the switching core's own run (below).
 
 Each code step costs some twenty Newton iterations
 --------------------------------------------------
-In sweeps of the sensed macro at tt with no mismatch, run while the model bench was built, the 20
+In sweeps of the macro with sense sources at tt with no mismatch, run while the model bench was built, the 20
 tester codes took 641 iterations, but the same 20 steps with the code held took 94.
 So the cost of a code step is the selects flipping through the buffer, latch and driver chain, one
 stage after another, and neither the tolerances (reltol 1e-2, vntol 1e-4, abstol 1e-9), itl4, rshunt
@@ -177,3 +178,72 @@ gain was -0.31 to 0.70 dB. With the switching terms left out, it was -0.36 to 0.
 switching adds almost nothing. With every trim DAC back at mid code it was -0.58 to 1.89 dB, where
 RSD itself fell to 44.4 dB at worst. A coarser array or slower switches would raise the gain only by
 making binary coding worse, and the row stays unmet with its best figure, 0.70 dB (ff_hot sample 3).
+
+Glitch charge depended on the side a half was parked on
+--------------------------------------------------------
+The first switching run of the core alone moved each half out of a balanced array and back, so the
+output moved with it. A half node follows its drain a little, and its capacitance then added a
+charge whose sign depended on the output the half was parked on: at tt half 1a read +2.26 fC and
+half 1b -2.54 fC. Moving every a half to outn while every b half moves to outp, and back, keeps the
+outputs at their level, so each half moves between two drains at the same level, and the stage 1
+charges read -0.08 and -0.15 fC.
+
+Switching run of the core took most of a model draw
+---------------------------------------------------
+With one half moving in each 8 ns cycle, 41 cycles, the switching core's run cost 22.9 s of a 27.5 s
+draw at tt, and 60 draws a CI run would have cost some 28 CPU minutes. A 0 V source between each
+pair and each output gives every half's current on its own, so all sixteen halves move in the two
+crossing cycles, and a third cycle steps the output for the common delay. The run now costs about
+4 s, and ceilings of 1 ns and 0.2 ns give areas within 0.01 fC and the common delay within 1 ps.
+
+A planted latch fault broke the tester's drain levels
+-----------------------------------------------------
+With the stage 2 latches open while clk is high, an operating point with clk low leaves them in no
+defined state. The drain levels read there put the array's half currents below zero, and the model
+stopped. The levels at the tester's conditions now come from a 3 ns transient after the first
+rising clock edge.
+
+Node capacitance from one ac run a node
+---------------------------------------
+The half nodes' capacitance was first read with sixteen ac runs, one node driven at a time, which
+cost 6.9 s, because ngspice solves an operating point for each. Driving the a halves together and
+then the b halves takes two runs, 0.4 s, and agrees within 4 %.
+
+Binary pin not timed
+--------------------
+The SDC listed only code and rst_n as data inputs, so the new pin's path to its register had no
+input delay. binary is now in the list, with 0.67 ns of hold slack at ff_n40C_1v95.
+
+Hold at ff_n40C_1v95 out of reach of the stock repair
+-----------------------------------------------------
+With the fast library moved to ff_n40C_1v95, hold stayed at -0.022 ns, because the hold buffer
+that the stock repair picks is dlygate4sd3_1, whose slow delay is larger than the selects' setup
+slack. One buf_1 ahead of each select's port buffer, placed after the clock tree, brought hold to
++22 ps with setup at +60 ps or more.
+
+Repair after global routing undid the hold fix
+----------------------------------------------
+The repair after global routing works from a wire estimate that read up to 0.22 ns less setup slack
+on the selects than the extracted SPEF. It upsized seven port buffers to fix setup misses that the
+SPEF does not have, and hold fell to -0.18 ns. The flow skips that repair, the select buffers are
+dont_touch, and the flow bench times the routed result on its SPEF.
+
+Port buffers left unpowered in the coder's netlist
+--------------------------------------------------
+The flow's last global_connect skips dont_touch cells, so the select port buffers, their new hold
+buffers and the clock tree's dummy load came out of write_cdl with open supply pins. The power deck
+then simulated a coder whose selects never switched, and read 0.31 mW from dvdd against 1.25 mW,
+well inside the power row. The flow connects every cell before it marks the buffers, flow/run.sh
+stops on any cell without both supplies, and the power bench now fails unless the output swings
+full scale every cycle.
+
+insert_buffer crashed without names
+-----------------------------------
+OpenROAD's insert_buffer without -buffer_name and -net_name stopped with signal 11. The flow names
+both.
+
+Icarus padded a string in $display
+----------------------------------
+A conditional string inside $display ("binary" or "rsd") printed as a padded vector, and the coder
+bench's strict parser rejected the line. The mode name is assigned to a string variable first.
+

@@ -7,6 +7,7 @@ estimate_parasitics -placement
 # the slow one, which the selects' setup slack can carry. The stock hold repair would reach for
 # dlygate4sd3_1, whose 1.2 ns at the slow corner it cannot afford, and leave the selects short.
 # Both buffers are dont_touch so that no later repair resizes them.
+set kept {}
 foreach bterm [[ord::get_db_block] getBTerms] {
   if { ![string match sel_* [$bterm getName]] } {
     continue
@@ -23,8 +24,25 @@ foreach bterm [[ord::get_db_block] getBTerms] {
   insert_buffer -buffer_cell sky130_fd_sc_hd__buf_1 -load_pins [get_pins $port_buffer/A] \
     -buffer_name ${port_buffer}_hold -net_name ${port_buffer}_hold_net
   set hold_net [get_nets -of_objects [get_pins $port_buffer/A]]
-  set_dont_touch [get_cells -of_objects [get_pins -of_objects $hold_net -filter "direction == output"]]
-  set_dont_touch [get_cells $port_buffer]
+  lappend kept [get_cells -of_objects [get_pins -of_objects $hold_net -filter "direction == output"]]
+  lappend kept [get_cells $port_buffer]
+}
+
+# global_connect skips dont_touch cells, which left these buffers and the tree's dummy load (clkload)
+# with open supply pins in the netlist, so every cell is connected before the buffers are kept.
+set held {}
+foreach inst [[ord::get_db_block] getInsts] {
+  if { [$inst isDoNotTouch] } {
+    lappend held $inst
+    $inst setDoNotTouch 0
+  }
+}
+global_connect
+foreach inst $held {
+  $inst setDoNotTouch 1
+}
+foreach cell $kept {
+  set_dont_touch $cell
 }
 estimate_parasitics -placement
 

@@ -34,6 +34,14 @@ if [ "$ports" != "$expected" ]; then
   exit 1
 fi
 
+# every cell must reach both supplies, or the power deck simulates it unpowered
+unpowered="$(awk '/^X/{if (line) print line; line = $0; next} /^\+/{if (line) {sub(/^\+/, ""); line = line $0}; next}
+  {if (line) print line; line = ""} END{if (line) print line}' "$spice" | awk '!/ VDD / || !/ VSS /{print $1}')"
+if [ -n "$unpowered" ]; then
+  echo "rsd_coder cells with a supply pin left open: $unpowered" >&2
+  exit 1
+fi
+
 times > "$work/times.txt"
 awk 'NR == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/);
   printf "flow CPU time (user plus sys): %.1f s\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$work/times.txt"
