@@ -55,14 +55,14 @@ corners to the macro's configuration and is never run by CI.
      - -40 C
      - low
 
-The blocks and their benches are the bias, source array and trim DACs (array_dc, with the half
-nodes held at 0.8 V and the extracted array), the switching core of clock buffer, drivers and pairs
-(switch_tran) and the coder in d_cosim (coder_cosim). The main corners come from
-`signoff sim signoff/flexcode.toml BENCH --corner tt,ss_cold,ff_hot` for each of the three benches
-and the crossings from `make crossings`, both run on the design as committed with this file. The
-ff_cold crossing, where the latches close soonest after the rising edge, was added after the review
-of the signed-off design (item R15). No block stopped working or missed a budget at any crossing, so no case was added to the
-rows.
+The blocks and their benches are the bias, source array and trim DACs (array_dc, with the half nodes
+held at 0.8 V and the extracted array), the switching core of clock buffer, drivers and pairs
+(switch_tran) and the coder in d_cosim (coder_cosim). The main corners come from `signoff sim
+signoff/flexcode.toml BENCH --corner tt,ss_cold,ff_hot` for each of the three benches and the
+crossings from `make crossings`, both run on the design as committed with this file. The ff_cold
+crossing, where the latches close soonest after the rising edge, was added after the review of the
+signed-off design (item R15). No block stopped working or missed a budget at any crossing, so no
+case was added to the rows.
 
 Bias, array and trim DACs
 -------------------------
@@ -132,11 +132,10 @@ bit turns off.
 
 The smallest cascode margin belongs to the bias reference cascode, whose drain sits on vb. The
 array's own cascodes keep at least 0.22 V everywhere. The res and cap crossings give the same
-figures as their main corners, because no resistor sets a level in these blocks any more. At
-ff_cold the steps where bit 3 or bit 4 turns on (codes 7 to 8 and 15 to 16) are 0.81 of a nominal
-step. The tester trims at 27 C and
-measures the steps it relies on, so this only moves the held codes' currents with temperature,
-which the array current and INL rows cover at the corners.
+figures as their main corners, because no resistor sets a level in these blocks any more. At ff_cold
+the steps where bit 3 or bit 4 turns on (codes 7 to 8 and 15 to 16) are 0.81 of a nominal step. The
+tester trims at 27 C and measures the steps it relies on, so this only moves the held codes'
+currents with temperature, which the array current and INL rows cover at the corners.
 
 Switch drivers and pairs
 ------------------------
@@ -225,10 +224,10 @@ The hold budget assumes that the latches close within 0.3 ns of the rising edge 
 selects move soonest. The kit's cells are fastest at ff, 1.95 V and -40 C (the flow's fast library
 ff_n40C_1v95), and the latches close soonest at the ff_cold crossing too, 0.153 ns after the edge,
 which leaves 0.15 ns of the 0.3 ns budget. At ff_hot they close after 0.165 ns. The latch closes
-0.319 ns after the edge at ss_cold, past the budget, but there the coder's selects move about three times
-later than at the fast library (3.0 to 3.2 times on the routed select paths), so the hold margin is
-larger. The block bench's loads are
-plain resistors and capacitors, so the res and cap crossings match their main corners.
+0.319 ns after the edge at ss_cold, past the budget, but there the coder's selects move about three
+times later than at the fast library (3.0 to 3.2 times on the routed select paths), so the hold
+margin is larger. The block bench's loads are plain resistors and capacitors, so the res and cap
+crossings match their main corners.
 
 Coder
 -----

@@ -54,7 +54,11 @@ Pins
    * - rst_n
      - input
      - CMOS, dvdd
-     - Asynchronous reset, active low. It sets the coder to the selects of code 128.
+     - Asynchronous reset, active low. It sets the coder to the RSD selects of code 128.
+   * - binary
+     - input
+     - CMOS, dvdd
+     - Coding of the sample taken with it: 0 for RSD, 1 for plain binary (see Modes).
    * - trim_1a4 ... trim_1a0, trim_1b4 ... trim_1b0
      - input
      - CMOS, avdd, static
@@ -147,13 +151,15 @@ Timing
    * - latches close
      - clk rising, cycle n+2
 
-Code and rst_n must change between 0.5 ns and 5.0 ns after a rising clk edge, which are the input
-delays that the coder's constraints give the flow. Inside the macro the latches close on the
+Code, binary and rst_n must change between 0.5 ns and 5.0 ns after a rising clk edge, which are the
+input delays that the coder's constraints give the flow. Inside the macro the latches close on the
 edge that launches the next selects, so the hold margin is set on purpose. The coder's selects
 must not change until 0.8 ns after a rising edge, and they must settle 2 ns before the falling
 edge. The latches close within 0.3 ns of the rising edge at ff_hot, which leaves 0.5 ns. The
-coder's setup and hold slack rows below hold both limits at the slow and fast corners with a 5 %
-derate. Because the falling edge moves the switches, the clock's high phase must stay near half
+coder's setup and hold slack rows below hold both limits over four libraries (ss_n40C_1v60,
+ff_n40C_1v95, ss_100C_1v60 and ff_100C_1v95) with a 5 % derate. The fastest is ff_n40C_1v95, where
+the latches also close soonest, 0.153 ns after the edge at ff, 1.98 V and -40 C (Corners and
+crossings, section Switch drivers and pairs). Because the falling edge moves the switches, the clock's high phase must stay near half
 the period.
 
 Trim procedure
@@ -206,34 +212,50 @@ delay less the mean of the sixteen (positive when late) and q_h its glitch charg
 y[n] + sum of A_h[n] / T with T = 10 ns. For example, half 1a at 1 mA moving 20 ps late from outn
 to outp gives -40 fC. Binary coding uses the same halves with a_j = b_j.
 
-The model bench takes every parameter from the whole macro at the corner and draw of the run. The
-macro is loaded with a 0 V source between each switch pair and each output, so one operating point
-gives all sixteen half currents. The tester's routine runs at 27 C and 1.8 V on the model's settled
-output, with the half currents read at each trial code, and writes the trim codes. On the two tt
-draws compared while building it, these were exactly the codes that the routine wrote from
-transistor sweeps of the 20 codes, and each draw costs a few operating points instead of some
-hundred. At the corner, I_h is read at code 128, and one clocked run moves every half from
-outn to outp and back with the selects 1 ns after the rising edge. Each move's error area against
-an ideal step at the falling clock edge gives E_up = -2 I_h d_h + q_h and E_down = 2 I_h d_h + q_h,
-from which d_h and q_h follow. The agreement bench holds the settled model against the
-transistors' output current at codes 0, 8, ... 248 and 255.
+The model takes its parameters from two block simulations at the corner of the run. The first is
+the source array with its bias and six trim DACs alone, each half's drain held by a voltage source
+at the level that the switch pairs give it, which reads all sixteen I_h at one operating point and
+carries the run's mismatch draw. The tester's routine runs on this block at 27 C and 1.8 V, with the
+model's settled output 50 ohm x y[n] at the tester's codes as its measurement, and writes the trim
+codes, which are then held at the corner. The second is the switching core alone (clock buffer,
+drivers and pairs, with the select buffers and output loads of the macro), fed by ideal half
+currents and the half nodes' capacitance read from the array. In one cycle every half a moves to
+outn while every half b moves to outp, and the next cycle moves them back, so the outputs hold
+their level. Each half's current is read between its pair and the outputs, and its two error areas
+against an ideal step at the falling clock edge give E_up = -2 I_h D_h + q_h and
+E_down = 2 I_h D_h + q_h, where D_h is the delay from the edge. d_h is D_h less the mean of the
+sixteen. A third cycle steps the output and gives the common delay t_0 from the edge to the load
+current.
 
-MTPR uses a 1024-point record with carriers in bins 32 to 159 and every fourth bin (35, 39, ... 159)
-left empty, 96 active and 32 missing. The phases come from a fixed seed, the rms is one sixth of peak
-differential full scale (21.25 codes about mid-scale), and MTPR is the mean power of the active bins
-over that of the missing bins. Ideal halves give 45.5 dB on this record, which is the 8-bit
-quantization floor that both codings share.
+The agreement bench runs with no mismatch, so the model and the whole macro share no figure. It
+holds the model's settled output against the macro's output current at codes 0, 8, ... 248 and 255,
+with the macro at the trim codes that the model's routine wrote. It also plays the glitch bench's
+28 transitions through the clocked macro and prints, for each, the model's area
+50 ohm x A[n] - dV t_0 (dV the settled step of v_d, since A[n] leaves out the common delay) beside
+the net area of v_d less its settled level over 10 ns from the falling edge.
+
+MTPR is read from a spectrum analyser's view of the output. Each symbol is a 1024-point record with
+carriers in bins 32 to 159 and every fourth bin (35, 39, ... 159) left empty, 96 active and 32
+missing, phases from its own fixed seed and an rms of one sixth of peak differential full scale
+(21.25 codes about mid-scale). The power spectrum is averaged over 64 symbols (seeds 2026 to 2089),
+and MTPR is the mean power of the active bins over the power of the worst empty bin. The mean over
+the empty bins is given beside it. Ideal halves give 43.66 dB at the worst empty carrier and
+44.87 dB on average, which is the 8-bit quantization floor that both codings share. A single
+record reads 36.5 to 41.8 dB at its worst empty carrier over the 64 seeds, because one bin's
+quantization noise spreads widely from record to record.
 
 Results
 -------
 
-The figures come from ``signoff run signoff/flexcode.toml`` in the CI run (``bash .ci/run`` on a
-clean clone) of commit bf3aacd, which ended SIGNOFF PASS. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res
-and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at each corner.
-Trimmed rows use the procedure above, with the codes held while the bench moves to the corner.
-In the source column, extracted layout is the extracted source array with every other block as a
-transistor schematic with estimated wire loads, and model is the error model with its parameters
-taken from the macro at the same corner and draw.
+The figures come from ``signoff run signoff/flexcode.toml`` in a CI run (``bash .ci/run`` on a
+clean clone with an empty HOME) of commit 7a4ecca, which ended SIGNOFF PASS on both configurations.
+The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
+1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
+each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
+corner. In the source column, extracted layout is the extracted source array with every other
+block as a transistor schematic with estimated wire loads. Model is the error model, with I_h from
+the extracted array with the bias and trim DAC schematics at the draw of the row, and d_h and q_h
+from the switching core's schematic, at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +301,7 @@ taken from the macro at the same corner and draw.
      - at most 8
      - 1.14
      - 1.43
-     - 0.96
+     - 0.97
      - extracted layout
    * - clock to output, full-scale step (ns)
      - none
@@ -287,7 +309,7 @@ taken from the macro at the same corner and draw.
      - 0.65
      - 0.39
      - extracted layout
-   * - glitch impulse, worst transition (pV.s)
+   * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
      - 1.18
      - 1.95
@@ -295,29 +317,41 @@ taken from the macro at the same corner and draw.
      - extracted layout
    * - power, coder included (mW)
      - at most 20
-     - 8.84
+     - 8.86
      - tt only
      - tt only
      - extracted layout
-   * - MTPR, lowest of 10 draws (dB)
+   * - MTPR at the worst empty carrier, lowest of 10 draws (dB)
      - at least 38
-     - 45.13
-     - 45.06
-     - 45.10
+     - 43.39
+     - 43.32
+     - 43.40
+     - model
+   * - MTPR over the mean of the empty carriers, lowest of 10 draws (dB)
+     - none
+     - 44.69
+     - 44.60
+     - 44.72
      - model
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
-     - -0.09
-     - -0.12
-     - -0.31
+     - -0.22
+     - 0.04
+     - -0.35
      - model
-   * - model agreement, 33 codes (LSB)
+   * - model agreement, 33 codes, no mismatch (LSB)
      - at most 0.25
      - 0.0011
-     - 0.0014
+     - 0.0015
      - 0.0010
      - model and extracted layout
-   * - coder bench (failures)
+   * - model against transistors, largest area difference over 28 transitions (pV.s)
+     - none
+     - 0.81
+     - 0.57
+     - 0.64
+     - model and extracted layout
+   * - coder bench (failures, both modes)
      - 0
      - 0
      - no corners
@@ -329,15 +363,15 @@ taken from the macro at the same corner and draw.
      - no corners
      - no corners
      - RTL
-   * - coder setup slack, slow and fast corners (ns)
+   * - coder setup slack, worst of four libraries (ns)
      - at least 0
-     - 0.252
+     - 0.061
      - no corners
      - no corners
      - routed coder
-   * - coder hold slack, slow and fast corners (ns)
+   * - coder hold slack, worst of four libraries (ns)
      - at least 0
-     - 0.011
+     - 0.023
      - no corners
      - no corners
      - routed coder
@@ -348,21 +382,76 @@ taken from the macro at the same corner and draw.
      - no corners
      - routed coder
 
-The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.31 to 0.70 dB,
-because both codings sit on the same quantization floor of the record (45.5 dB with ideal halves),
-and the macro's static and switching errors after trim add little to it (MTPR 45.06 to 45.67 dB).
-The largest switching delay less the mean was 177 ps, on a stage 8 half of 7.8 uA, and the largest
-glitch charge 18 fC. The failure notes record the three runs behind this.
+The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.35 to 0.59 dB,
+because both codings sit on the same quantization floor (43.66 dB at the worst empty carrier with
+ideal halves), and the macro's static and switching errors after trim add little to it (MTPR
+43.32 to 43.86 dB). The largest switching delay less the mean was 183 ps, on a stage 8 half of
+7.8 uA, and the largest glitch charge 10.6 fC. The failure notes record the three runs behind the
+row being out of reach.
+
+The model's area and the transistors' net area over the 28 transitions differ by up to 0.81 pV.s,
+against transistor areas of up to 1.2 pV.s. The difference grows steadily with the code at every
+corner, from about -0.5 pV.s at the lowest codes to +0.5 to +0.8 pV.s at the highest. It follows
+the output level, which the model's fixed d_h and q_h can't express.
 
 Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB, DNL 0.198 to 0.223
 LSB). Over the same draws the untrimmed INL, derived from each trimmed sweep and the six halves'
 steps at mid code, ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to 0.64 LSB.
 
-Power is 7.60 mW from avdd (iref included) and 1.25 mW from dvdd, of which the coder as routed
-kit cells draws about 0.24 mW. The transistor netlist of the coder carries no wire capacitance,
-so its share may read a little low. The coder's hold slack of 0.011 ns is thin, because the select
-window asks for at most about 3.4 times the fast corner's delay at the slow corner (Design review,
-item R13).
+Power is 7.60 mW from avdd (iref included) and 1.26 mW from dvdd. The drivers and clock buffer
+draw 0.95 mW of that in the switch_tran block bench with every select toggling, which leaves about
+0.3 mW for the coder and the select buffers. The transistor netlist of the coder carries no wire
+capacitance, so its share may read a little low. The coder's setup slack of 0.061 ns at
+ss_n40C_1v60 and hold slack of 0.023 ns at ff_n40C_1v95 are thin, because the select window
+allows a path at most 3.39 times the fast library's delay at the slow one (Design review, item
+R13).
+
+Modes
+-----
+
+The binary pin selects the coding of each sample. It is registered with the code on the rising
+clk edge, so a change takes effect on the sample taken with it. At 0 the selects are the RSD ones
+above. At 1 they are plain binary, with both halves of stage j on the code's bit 8 - j
+(a_j = b_j), so stage 1 follows the MSB. The latency stays 1.5 cycles in both modes, and the
+settled output is u (2m - 255) in both. rst_n clears the mode register with the code register, so
+reset leaves the RSD selects of code 128 whatever the pin's level, and the first sample after
+release takes the pin's mode. For example, with binary going high together with code 191 ahead of
+rising edge n, the selects of edge n + 1 are 191's binary selects (a = b = 10111111). Binary mode
+is there to compare the two codings on one part and as a fallback.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - figure, binary mode
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - ramp tracking, 52 codes (LSB, our own row of at most 1)
+     - 0.025
+     - tt only
+     - tt only
+     - extracted layout
+   * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
+     - 1.03
+     - 1.94
+     - 0.90
+     - extracted layout
+   * - MTPR at the worst empty carrier, the same 10 draws as RSD (dB)
+     - 43.26 to 43.70
+     - 42.95 to 43.48
+     - 43.01 to 43.75
+     - model
+
+On transistors binary mode costs little in glitch impulse. Its heaviest steps move every half
+(127/128) or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas stay at or below
+those of RSD's worst transitions at each corner. Their peaks are larger, though: at tt the output
+moves up to 6.7 mV away from its settled levels at 127/128 and at 128/127, where RSD moves only the
+stage 8 halves and a one-code step is 1.56 mV. In
+the model the two codings give the same MTPR within the RSD gain above, since both share the
+record's quantization floor. The binary ramp row is ours
+and not the specification's, and the glitch figure in binary mode has no limit.
 
 Figures
 -------
@@ -384,8 +473,9 @@ read in its PNG text. The layout view is written by ``layout/png.py`` from the d
 
 .. figure:: mtpr_spectrum.png
 
-   Spectrum of the model's multitone record with RSD and with binary coding, on the tt draw with
-   the lowest MTPR. The missing carriers are every fourth bin from 35 to 159.
+   The model's spectrum averaged over 64 symbols with RSD and with binary coding, on the tt draw
+   with the lowest MTPR, with the worst empty carrier of each circled. The empty carriers are every
+   fourth bin from 35 to 159.
 
 .. figure:: source_array_layout.png
 

@@ -32,8 +32,8 @@ A row stays open until the test or run that covers it is in the project.
        edge at ff_hot. The coder's selects must not change until 0.8 ns after that edge.
      - The switch_tran bench checks that a select pulse 0.7 ns after the rising edge is not passed.
        Clocked records are read in two windows (R3). coder_hold_slack and coder_setup_slack hold
-       the selects between 0.8 ns and 3 ns after the rising edge, by the SDC's output delays, at the
-       flow's slow and fast corners with a 5 % derate.
+       the selects between 0.8 ns and 3 ns after the rising edge, by the SDC's output delays, over
+       four libraries with a 5 % derate (R15).
    * - R3
      - If every driver moved on the wrong edge, each code would appear half a cycle late and a sample
        in the last nanosecond of the cycle would still read it settled.

@@ -178,6 +178,8 @@ gain was -0.31 to 0.70 dB. With the switching terms left out, it was -0.36 to 0.
 switching adds almost nothing. With every trim DAC back at mid code it was -0.58 to 1.89 dB, where
 RSD itself fell to 44.4 dB at worst. A coarser array or slower switches would raise the gain only by
 making binary coding worse, and the row stays unmet with its best figure, 0.70 dB (ff_hot sample 3).
+With MTPR read at the worst empty carrier of 64 averaged symbols, the CI run of commit 7a4ecca gave
+-0.35 to 0.59 dB over its 30 draws, on a quantization floor of 43.66 dB with ideal halves.
 
 Glitch charge depended on the side a half was parked on
 --------------------------------------------------------

@@ -195,9 +195,9 @@ def worst_glitch_run(folder):
 
 
 def logged_transition(path):
-    found = re.findall(r"(?m)^worst transition (\d+) to (\d+)\s*$", read_text(path))
+    found = re.findall(r"(?m)^worst RSD transition (\d+) to (\d+)\s*$", read_text(path))
     if len(found) != 1:
-        raise PlotError(f"{path} does not name one worst transition")
+        raise PlotError(f"{path} does not name one worst RSD transition")
     return tuple(int(code) for code in found[0])
 
 
@@ -210,7 +210,7 @@ def step_glitch(step_folder, glitch_folder, out):
     settle = figure(step_run, "settle_ns", ("post.log", "run.log"))
 
     glitch_run, logged, corners = worst_glitch_run(glitch_folder)
-    codes, judged = bench.glitch_codes()
+    codes, modes, judged, binary_judged = bench.glitch_sequence()
     glitch_time, glitch_v, glitch_edges = bench.clocked_record(glitch_run / "glitch.txt", len(codes),
                                                                deck_supply(glitch_run))
     transitions = bench.glitch_transitions(glitch_edges, judged)

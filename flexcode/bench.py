@@ -90,7 +90,7 @@ def moving_edges(count):
     return FIRST_SAMPLE + PERIOD * (np.arange(count) + 1.5) + EDGE / 2
 
 
-# KLU took 37 % less CPU than the default solver on a clocked run of the whole macro, with glitch areas
+# KLU took 26 % less CPU than the default solver on a clocked run of the whole macro, with glitch areas
 # within 0.004 pV.s and settled readings within 2e-6 LSB. The static sweeps keep the default, which
 # was faster there.
 CLOCKED_OPTIONS = ".options klu"

@@ -24,49 +24,59 @@ edge after that, 1.5 cycles after the code was sampled.
 
 The source array is drawn and extracted, and every macro bench simulates the extracted array with
 the other blocks as transistor schematics. The coder runs in d_cosim in the clocked benches and as
-the flow's routed kit cells in the power bench. The figures below come from the CI run of this
-step (`bash .ci/run` on a clean clone of commit bf3aacd), in which `signoff run` ended SIGNOFF PASS
-on both configurations. The datasheet, doc/datasheet.rst, gives the pins, the operating conditions,
-the tester's trim procedure, the error model and the same results with their plots.
+the flow's routed kit cells in the power bench. The error model takes its half currents from the
+extracted array with its bias and trim DACs alone and its switching from the switching core alone,
+at the corner of the run. The figures below come from a CI run of commit 7a4ecca (`bash .ci/run` on
+a clean clone with an empty HOME), in which `signoff run` ended SIGNOFF PASS on both
+configurations. The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
+tester's trim procedure, the error model, the binary mode and the same results with their plots.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ramp tracking, 52 codes (LSB) | at most 1 | 0.027 | not run | not run |
+| ramp tracking in binary mode, 52 codes (LSB, our own row) | at most 1 | 0.025 | not run | not run |
 | sine tracking, 48 samples (LSB) | at most 1 | 0.057 | 0.057 | 0.107 |
 | INL after trim, worst of 10 draws (LSB) | at most 1 | 0.218 | 0.241 | 0.170 |
 | DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.205 | 0.235 | 0.223 |
 | array current over supply and temperature (mA) | 3.825 to 4.139 | 3.998 to 4.003 | 3.997 to 4.002 | 4.003 to 4.008 |
-| full-scale settling (ns) | at most 8 | 1.14 | 1.43 | 0.96 |
-| glitch impulse (pV.s) | at most 10 | 1.18 | 1.95 | 1.10 |
-| power, coder included (mW) | at most 20 | 8.84 | not run | not run |
-| MTPR, lowest of 10 draws, model (dB) | at least 38 | 45.13 | 45.06 | 45.10 |
-| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.09 | -0.12 | -0.31 |
-| model agreement, 33 codes (LSB) | at most 0.25 | 0.0011 | 0.0014 | 0.0010 |
-| coder bench failures, reset test unknown outputs | 0 | 0, 0 | | |
-| coder setup and hold slack, slow and fast corners (ns) | at least 0 | 0.252, 0.011 | | |
+| full-scale settling (ns) | at most 8 | 1.14 | 1.43 | 0.97 |
+| glitch impulse, 28 RSD transitions (pV.s) | at most 10 | 1.18 | 1.95 | 1.10 |
+| glitch impulse in binary mode, its three heaviest steps both ways (pV.s) | none | 1.03 | 1.94 | 0.90 |
+| power, coder included (mW) | at most 20 | 8.86 | not run | not run |
+| MTPR at the worst empty carrier of 64 averaged symbols, lowest of 10 draws, model (dB) | at least 38 | 43.39 | 43.32 | 43.40 |
+| MTPR over the mean of the empty carriers, lowest of 10 draws, model (dB) | none | 44.69 | 44.60 | 44.72 |
+| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.22 | 0.04 | -0.35 |
+| model agreement, 33 codes, no mismatch (LSB) | at most 0.25 | 0.0011 | 0.0015 | 0.0010 |
+| model against transistors, largest area difference over 28 transitions (pV.s) | none | 0.81 | 0.57 | 0.64 |
+| coder bench failures in both modes, reset test unknown outputs | 0 | 0, 0 | | |
+| coder setup and hold slack, worst of four libraries (ns) | at least 0 | 0.061, 0.023 | | |
 | coder route violations | 0 | 0 | | |
 
 The RSD gain, a stretch row, is not met: both codings share the record's 8-bit quantization floor,
-and the best draw gave 0.70 dB (doc/failures.rst). The planted faults were all caught: half 4a's
-swapped pair gave a ramp error of 12.96 LSB, the stage 2 drivers clocked through an inverter gave
-MTPR of 10.1 to 26.4 dB over the 30 draws, the residue passed as 2r - 128 S gave 3695 coder bench
-failures, and the unit moved from half 1a to 1b failed the array's LVS. Under the stage 2 fault the
-operating points also see stage 2 stuck, because its latches hold while clk is low, so the fault
-moves the model's currents and trim as well as its delays (stage 2 moves about 3.6 ns early).
+and the best draw gave 0.59 dB (doc/failures.rst). The lock marks the row out of reach. The planted
+faults were all caught: half 4a's swapped pair gave a ramp error of 12.96 LSB, the stage 2 drivers
+clocked through an inverter gave MTPR of 22.00 to 22.26 dB over the 30 draws, the residue passed
+as 2r - 128 S gave 4793 coder bench failures, stage 1's b select taken from the RSD coding in
+binary mode gave 368, and the unit moved from half 1a to 1b failed the array's LVS.
 
 The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error, an
 LVS match of 488 devices, and the array current within its locked row at all three corners. The
 array is 136.6 x 99.0 um, and its extraction keeps every unit as its own device (no m), so each unit
-has its own mismatch draw.
+has its own mismatch draw. The switching core is not drawn yet, so signoff/switch_core.limits.toml
+waits in the pending list.
 
 ![source array layout](doc/source_array_layout.png)
 
-The whole of `make check` took 122.3 CPU minutes (user plus sys) and 21 minutes on 8 cores in that
-run. With eight runs sharing the machine, each trim draw took 74 to 111 s, each model draw 12 to
-22 s, each current run 19 to 35 s, each agreement run 13 to 16 s, sine 312 to 322 s a corner,
-glitch 314 to 327 s, step 91 to 96 s, ramp 307 s and power 291 s of wall time, and the three
-planted faults 290 s together. The flow took 62 s of CPU. The block benches at the four crossings
-of process, supply, temperature and passives are in doc/corners.rst.
+The whole of `make check` took 134.6 CPU minutes (user plus sys) and 22.6 minutes on 8 cores in that
+run. The benches ran single-threaded, eight at a time, and the wall time of each run folder bounds
+its CPU time: each trim draw took 82 to 141 s, each model draw 7 to 11 s, each current run 22 to 37
+s, agreement 242 to 261 s a corner, sine 285 to 304 s, glitch 292 to 311 s, step 66 to 75 s, ramp
+291 s, the binary ramp 276 s and power 223 s, and the planted faults 430 s together. The flow took
+66 s of CPU. Clocked runs use ngspice's KLU solver: the agreement bench's clocked deck at tt, run by
+hand twice side by side, took 201 s with KLU and 270 s with the default solver, with glitch areas
+within 0.004 pV.s. The static sweeps keep the default solver, because a trim draw at tt with KLU had
+not finished after 11 minutes, against 89 s. The block benches at the main corners and the five
+crossings of process, supply, temperature and passives are in doc/corners.rst.
 
 The ramp at tt, as `make sim` plots it:
 
@@ -87,7 +97,7 @@ sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is 
 | `make flow` | runs the coder through the stock OpenROAD flow on sky130hd into build/flow, with its routed netlist in kit cells |
 | `make plots` | writes the datasheet's plots from the last `signoff run` of the macro |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | runs the block benches at the four crossing corners of benches/crossings.toml, outside CI |
+| `make crossings` | runs the block benches at the five crossing corners of benches/crossings.toml, outside CI |
 
 `bash .ci/run` installs the Python packages of requirements.txt, runs `make check`, prints its CPU
 time and prints the pending list.
@@ -97,11 +107,11 @@ time and prints the pending list.
 | folder | holds |
 |---|---|
 | xschem/ | leaf cells: bias, unit_source, half_source, trim_dac, switch drivers and pairs |
-| spice/ | source_array.spice (the array's schematic), flexcode.spice (top level with loads and wire estimates), coder.spice (d_cosim wrapper) |
+| spice/ | source_array.spice (the array's schematic), switch_core.spice (clock buffer, drivers and pairs), flexcode.spice (top level with loads and wire estimates), coder.spice (d_cosim wrapper) |
 | layout/ | source_array.tcl (the Magic script that draws the array), png.py (writes doc/source_array_layout.png) |
 | rtl/ | rsd_coder.sv and its d_cosim wrapper |
 | flow/ | the coder's OpenROAD configuration, constraint.sdc and run.sh |
 | benches/ | whole-macro benches, block benches, the array's own bench and the crossing corners |
-| flexcode/ | coding reference, measurements, trim routine, error model, bench helpers |
+| flexcode/ | coding reference, measurements, trim routine, error model and its block simulations, bench helpers |
 | signoff/ | flexcode.limits.toml and source_array.limits.toml (locked copies), flexcode.toml, source_array.toml, pending |
 | doc/ | datasheet and its plot generator, design review table, design failures, corners and crossings |
