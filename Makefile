@@ -50,10 +50,14 @@ check: test
 CROSSINGS := ff_lowv_hot,ss_lowv_hot,ss_cold_lowrc,ff_hot_highrc,ff_cold
 CROSSING_BENCHES := array_dc switch_tran coder_cosim
 
+# The agreement bench's static sweep also runs at the skewed processes (design review R27).
+SKEWED := sf_cold,sf_hot,fs_cold,fs_hot
+
 crossings: all
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/signoff/crossings.$$bench || exit 1; \
 	done
+	signoff sim benches/crossings.toml agreement --corner $(SKEWED) --out build/signoff/crossings.agreement
 
 # the datasheet's plots from the last sign-off run of the macro
 plots:

@@ -6,9 +6,11 @@ Vdvdd dvdd 0 {vdd}
 Vbench bench 0 {vdd}
 Iref avdd iref 125u
 
-* clock at 100 MS/s rising at 0, reset released in the first low phase
+* Clock at 100 MS/s rising at 0. Reset is released 2.5 ns after that edge, inside the input
+* window of the pins, so the first code is sampled at 10 ns and its output has settled long
+* before the first edge that a bench reads.
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-Vrst rst_src 0 pwl(0 0 7.5n 0 7.6n {vdd})
+Vrst rst_src 0 pwl(0 0 2.5n 0 2.6n {vdd})
 Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
 Xdrive_rst rst_src 0 0 bench bench rst_n sky130_fd_sc_hd__buf_2
 

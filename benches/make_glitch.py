@@ -19,7 +19,9 @@ print(f"""* FlexCode glitch impulse of the one-code steps that move a half of st
 
 .control
 set num_threads=1
-tran 0.1n {stop * 1e9:.4g}n
-wrdata glitch.txt v(outp) v(outn) v(clk)
+save {bench.CLOCKED_VECTORS}
+tran 0.1n {stop * 1e9:.4g}n 0 {bench.CLOCKED_CEILING}
+wrdata glitch.txt {bench.CLOCKED_VECTORS}
+rusage traniter accept rejected trantime
 .endc
 .end""")

@@ -17,9 +17,13 @@ Vbinary binary_src 0 0
 * KLU is faster than the default solver on clocked runs of the macro
 .options klu
 
+* The step ceiling only bounds the flat stretches. At tt, 1 ns moved the total by 0.004 mW from
+* 0.1 ns, while 0.05 ns moved it by 0.010 mW.
 .control
 set num_threads=1
-tran 0.1n 300n
+save v(avdd) i(vavdd) v(dvdd) i(vdvdd) v(outp) v(outn)
+tran 0.1n 300n 0 1n
 wrdata power.txt v(avdd) i(vavdd) v(dvdd) i(vdvdd) v(outp) v(outn)
+rusage traniter accept rejected trantime
 .endc
 .end

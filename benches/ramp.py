@@ -16,7 +16,7 @@ name = "binary_ramp" if binary else "ramp"
 run = bench.Run()
 macro = bench.Macro(run, ngspice.Session())
 trims, first, measured = macro.tester_trim()
-time, v_d, edges = bench.run_clocked(run, CODES, trims, name, modes=[int(binary)] * len(CODES))
+time, v_d, edges = bench.run_clocked(run, CODES, trims, name, modes=[int(binary)] * len(CODES), settled=True)
 values = measure.readings(time, v_d, edges)
 error = measure.tracking_error(CODES, values)
 slope, offset = measure.fit_line(np.repeat(CODES, 2), values.reshape(-1))

@@ -10,7 +10,7 @@ CODES = [int(round(127.5 + 127.5 * np.sin(2 * np.pi * CYCLES * n / SAMPLES))) fo
 run = bench.Run()
 macro = bench.Macro(run, ngspice.Session())
 trims, first, measured = macro.tester_trim()
-time, v_d, edges = bench.run_clocked(run, CODES, trims, "sine")
+time, v_d, edges = bench.run_clocked(run, CODES, trims, "sine", settled=True)
 values = measure.readings(time, v_d, edges)
 
 plots.record(run.folder / "sine.png", time, v_d, edges, values, "48-sample sine, " + run.corner)

@@ -16,9 +16,13 @@ Vbinary binary_src 0 0
 * KLU is faster than the default solver on clocked runs of the macro
 .options klu
 
+* The settling time is read between points of the tail, so the step ceiling stays at 0.1 ns. At tt,
+* 2 ns read 1.068 ns and 0.1 ns 1.136 ns, against 1.158 ns at reltol 1e-4 with a 10 ps ceiling.
 .control
 set num_threads=1
+save v(outp) v(outn) v(clk)
 tran 0.1n 146n
 wrdata step.txt v(outp) v(outn) v(clk)
+rusage traniter accept rejected trantime
 .endc
 .end

@@ -167,8 +167,11 @@ Trim procedure
 
 The tester trims the six halves of stages 1 to 3 in two passes at 27 C with avdd and dvdd at
 1.8 V and 125 uA into iref. Each measurement is the settled v_d with the code held. The trim bench
-reads the same levels as operating points of the whole macro, with the latches held open (clk low)
-and the selects set from the coding reference.
+reads the same levels as operating points of the analog core, with the selects set from the coding
+reference and each switch pair's gates at the rails that its open latch gives them. The latches,
+select buffers and clock buffer stay in that netlist, idle, so each mismatch draw falls on the same
+devices as in the clocked benches, but they no longer flip at every code, which took half of the
+solver's Newton iterations.
 
 Two codes isolate half h when their select bits differ in that half alone. For stage j, two codes
 that differ only in code bit 7 - j isolate half ja when code7 is 0 and half jb when code7 is 1. For
@@ -219,7 +222,10 @@ carries the run's mismatch draw. The tester's routine runs on this block at 27 C
 model's settled output 50 ohm x y[n] at the tester's codes as its measurement, and writes the trim
 codes, which are then held at the corner. The second is the switching core alone (clock buffer,
 drivers and pairs, with the select buffers and output loads of the macro), fed by ideal half
-currents and the half nodes' capacitance read from the array. In one cycle every half a moves to
+currents and the half nodes' capacitance read from the array. A short run of the same block first
+gives the half nodes' levels at rest, and the capacitance is read with the array's drains held
+there, since the junctions lose capacitance as the level rises (about 1.05 V at tt and 1.31 V at
+ff_hot). In one cycle every half a moves to
 outn while every half b moves to outp, and the next cycle moves them back, so the outputs hold
 their level. Each half's current is read between its pair and the outputs, and its two error areas
 against an ideal step at the falling clock edge give E_up = -2 I_h D_h + q_h and
@@ -227,7 +233,7 @@ E_down = 2 I_h D_h + q_h, where D_h is the delay from the edge. d_h is D_h less 
 sixteen. A third cycle steps the output and gives the common delay t_0 from the edge to the load
 current.
 
-The agreement bench runs with no mismatch, so the model and the whole macro share no figure. It
+The agreement bench runs with no mismatch, so the model and the macro share no figure. It
 holds the model's settled output against the macro's output current at codes 0, 8, ... 248 and 255,
 with the macro at the trim codes that the model's routine wrote. It also plays the glitch bench's
 28 transitions through the clocked macro and prints, for each, the model's area
@@ -252,10 +258,15 @@ clean clone with an empty HOME) of commit 7a4ecca, which ended SIGNOFF PASS on b
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
 1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
 each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
-corner. In the source column, extracted layout is the extracted source array with every other
-block as a transistor schematic with estimated wire loads. Model is the error model, with I_h from
-the extracted array with the bias and trim DAC schematics at the draw of the row, and d_h and q_h
-from the switching core's schematic, at the same corner.
+corner. The source column says what each figure was simulated on. Only the source array is drawn
+so far, and it is extracted with capacitance only. "Transistors, array extracted" is the whole macro
+with that extraction in place of the array's schematic, and every other block (bias, trim DACs,
+switch drivers and pairs, select and clock buffers, output loads) as a transistor schematic with
+estimated wire loads. The coder runs in d_cosim there, except in the power bench, which takes the
+flow's routed netlist of kit cells without wire capacitance. "Model" is the error model fed by the
+extracted array with the bias and trim DAC schematics, at the draw of the row, and by the switching
+core's schematic, at the same corner. The coder rows come from its RTL in Icarus and from the
+routed netlist in OpenROAD and OpenSTA.
 
 .. list-table::
    :header-rows: 1
@@ -272,115 +283,130 @@ from the switching core's schematic, at the same corner.
      - 0.027
      - tt only
      - tt only
-     - extracted layout
+     - transistors, array extracted
    * - sine tracking, 48 samples (LSB)
      - at most 1
      - 0.057
      - 0.057
      - 0.107
-     - extracted layout
+     - transistors, array extracted
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
      - 0.218
      - 0.241
      - 0.170
-     - extracted layout
+     - transistors, array extracted
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
      - 0.205
      - 0.235
      - 0.223
-     - extracted layout
+     - transistors, array extracted
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
      - 3.998 to 4.003
      - 3.997 to 4.002
      - 4.003 to 4.008
-     - extracted layout
+     - transistors, array extracted, without its vss strap resistance (see below)
    * - full-scale settling (ns)
      - at most 8
      - 1.14
      - 1.43
      - 0.97
-     - extracted layout
+     - transistors, array extracted
    * - clock to output, full-scale step (ns)
      - none
      - 0.47
      - 0.65
      - 0.39
-     - extracted layout
+     - transistors, array extracted
    * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
      - 1.18
      - 1.95
      - 1.10
-     - extracted layout
+     - transistors, array extracted
+   * - binary 127/128 and back, excursion outside the settled band (mV, our own row)
+     - at least 2.0
+     - 5.19 (working tree, not yet a CI run)
+     - tt only
+     - tt only
+     - transistors, array extracted
    * - power, coder included (mW)
      - at most 20
      - 8.86
      - tt only
      - tt only
-     - extracted layout
+     - transistors, array extracted, coder as routed kit cells
    * - MTPR at the worst empty carrier, lowest of 10 draws (dB)
      - at least 38
      - 43.39
      - 43.32
      - 43.40
-     - model
+     - model fed by the extracted array and the switching core's schematic
    * - MTPR over the mean of the empty carriers, lowest of 10 draws (dB)
      - none
      - 44.69
      - 44.60
      - 44.72
-     - model
+     - model fed by the extracted array and the switching core's schematic
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
      - -0.22
      - 0.04
      - -0.35
-     - model
+     - model fed by the extracted array and the switching core's schematic
    * - model agreement, 33 codes, no mismatch (LSB)
      - at most 0.25
      - 0.0011
      - 0.0015
      - 0.0010
-     - model and extracted layout
+     - model against transistors, array extracted
    * - model against transistors, largest area difference over 28 transitions (pV.s)
      - none
      - 0.81
      - 0.57
      - 0.64
-     - model and extracted layout
+     - model against transistors, array extracted
    * - coder bench (failures, both modes)
      - 0
      - 0
      - no corners
      - no corners
-     - RTL
+     - RTL in Icarus
    * - coder reset (unknown outputs)
      - 0
      - 0
      - no corners
      - no corners
-     - RTL
+     - RTL in Icarus
    * - coder setup slack, worst of four libraries (ns)
      - at least 0
      - 0.061
      - no corners
      - no corners
-     - routed coder
+     - routed netlist
    * - coder hold slack, worst of four libraries (ns)
      - at least 0
      - 0.023
      - no corners
      - no corners
-     - routed coder
+     - routed netlist
    * - coder route violations
      - 0
      - 0
      - no corners
      - no corners
-     - routed coder
+     - routed netlist
+
+The array current figures leave out the array's ground return. The extraction is capacitance only,
+so the array's vss straps (metal1 row straps and metal2 spines) have no resistance in any bench, and
+no bench sees their IR drop. Each millivolt of ground rise costs about 1 % of a unit's current, and
+the design review calculated from the drawn geometry that the unit sources sit 2 to 23 mV above the
+array's vss pin, depending on where the spines are fed. Against a reference outside the array that
+would lower the full-scale current by 12 to 19 %, past the 4 % row (Design review, item R28). The
+figures stay without that drop until the drawn current core, with its spines fed along their length
+and the bias's reference units inside the array, answers it.
 
 The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.35 to 0.59 dB,
 because both codings sit on the same quantization floor (43.66 dB at the worst empty carrier with
@@ -432,26 +458,41 @@ is there to compare the two codings on one part and as a fallback.
      - 0.025
      - tt only
      - tt only
-     - extracted layout
+     - transistors, array extracted
    * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
      - 1.03
      - 1.94
      - 0.90
-     - extracted layout
+     - transistors, array extracted
+   * - excursion outside the settled band at 127/128 and back (mV, our own row of at least 2.0)
+     - 5.19 (working tree, not yet a CI run)
+     - tt only
+     - tt only
+     - transistors, array extracted
    * - MTPR at the worst empty carrier, the same 10 draws as RSD (dB)
      - 43.26 to 43.70
      - 42.95 to 43.48
      - 43.01 to 43.75
-     - model
+     - model fed by the extracted array and the switching core's schematic
 
 On transistors binary mode costs little in glitch impulse. Its heaviest steps move every half
 (127/128) or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas stay at or below
-those of RSD's worst transitions at each corner. Their peaks are larger, though: at tt the output
-moves up to 6.7 mV away from its settled levels at 127/128 and at 128/127, where RSD moves only the
-stage 8 halves and a one-code step is 1.56 mV. In
-the model the two codings give the same MTPR within the RSD gain above, since both share the
-record's quantization floor. The binary ramp row is ours
-and not the specification's, and the glitch figure in binary mode has no limit.
+those of RSD's worst transitions at each corner. Their peaks are larger, though, and only the peaks
+show that the pin reaches the coder. Both codings settle to the same output at every code, so with
+the pin cut off inside the macro the binary ramp would play RSD codes and still track.
+
+The binary_glitch bench plays codes 127, 128 and 127 with the pin high and reads, over 10 ns from
+each falling edge, the largest excursion of v_d outside the band between its settled levels before
+and after the step. A move that runs straight from one level to the other reads 0, however large it
+is. In binary mode stage 1 moves against stages 2 to 8 there, and at tt the output leaves the band
+by 5.19 mV (working tree, not yet a CI run). With the pin tied to vss inside the macro, a planted
+fault, the same codes are coded RSD, only the stage 8 halves move, and the figure is 0.82 mV. Our
+own row asks for at least 2.0 mV at tt. Run by hand on the working tree, the bench gave 10.67 mV at
+ss_cold and 6.64 mV at ff_hot, against 1.19 and 0.84 mV with the pin tied to vss.
+
+In the model the two codings give the same MTPR within the RSD gain above, since both share the
+record's quantization floor. The binary ramp and excursion rows are ours and not the
+specification's, and the glitch impulse in binary mode has no limit.
 
 Figures
 -------

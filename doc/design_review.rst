@@ -214,3 +214,130 @@ flow, with the routed coder timed at four libraries and the MTPR record recomput
        transitions.
      - model_agreement at every corner, and dynamic_difference_pvs, which the agreement bench
        prints without a limit.
+
+The plan for the drawn cores, the assembled core and the hard macro was reviewed next, from the
+plan's layout, views, planted faults and budgets, the locked limits of the core and the macro, and
+the project as signed off, with runs at corners outside CI's. The last column says which step of
+the work carries each fix: this step (the CPU cut and the small repairs), the drawing of the
+current core and the switching core, the assembly of the analog core and of the macro, or the modes
+that follow the macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 22 14
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Carried by
+   * - R18
+     - Both codings give the same settled sum of s_h I_h, so with the macro's binary pin tied to vss
+       in spice/flexcode.spice the binary ramp plays RSD codes and still tracks (0.027 against
+       0.025 LSB), and the binary 127/128 glitch becomes RSD's smaller stage-8 step and passes. The
+       only binary fault was in the RTL and failed the coder's own bench alone.
+     - medium
+     - A short deck at tt plays binary 127, 128, 127 through the macro and prints a figure that only
+       binary coding makes, held by a row of our own with a lower bound. A planted fault ties the
+       binary pin to vss in spice/flexcode.spice.
+     - The binary glitch row and its planted fault.
+     - this step
+   * - R19
+     - The model read each half node's capacitance with its drain at 0.8 V, while the switching core
+       holds the half nodes at about 1.05 V at tt and 1.31 V at ff_hot. The review estimated 7 % and
+       12 % less junction capacitance there. Read on the whole node, half 1a's capacitance falls by
+       2 % at tt and 4 % at ff_hot, and q_h moves by at most 0.055 fC, either way.
+     - low
+     - The capacitance is read at the levels that the switching core gives the half nodes.
+     - The model bench.
+     - this step
+   * - R20
+     - The clocked harness released rst_n 7.5 ns after a rising edge, outside the datasheet's input
+       window of 0.5 to 5.0 ns.
+     - low
+     - The harness releases rst_n inside the window.
+     - Every clocked bench.
+     - this step
+   * - R21
+     - swap_half_4a and stage2_drivers_early patch spice/switch_core.spice. Once the switching core
+       has a layout, every bench simulates its extraction, so the patched schematic changes no
+       figure, no item goes from pass to fail, and the macro can't end SIGNOFF PASS.
+     - high
+     - A circuit fault in a drawn block patches the schematic and the layout script alike, built
+       with `make layout`, so LVS still matches and the row catches the fault for its own reason.
+     - The two faults, rerun on the drawn switching core.
+     - the drawing of the two cores
+   * - R22
+     - make check used 124.6 to 134.6 CPU minutes with only the array drawn. The switching core's
+       glitch row, a binary-pin fault on a 300 s glitch bench, coupling capacitance in every clocked
+       run, and the core's and the macro's benches, DRC, LVS and faults would bring it to 185 to
+       200, about 95 to 100 minutes of simulation on a 2-core machine before the serial steps,
+       against CI's 120-minute limit.
+     - high
+     - The existing benches shed about a third first with no row, draw, corner, code or transition
+       dropped, and the binary row of R18 runs on a short deck at tt alone.
+     - The CPU time that .ci/run prints, and each bench's CPU time in the closing notes.
+     - this step
+   * - R23
+     - The flexcode subcircuit holds the d_cosim coder (bridges and a d_cosim instance, 27 nodes and
+       no supply). LVS fails on ideal elements, and the flow's rsd_coder has 29 ports in another
+       order with its supplies.
+     - high
+     - The flexcode subcircuit gives its coder dvdd and vss, which the d_cosim wrapper ignores, the
+       benches include spice/coder.spice from their harness, and the macro's LVS takes a coder
+       subcircuit that wraps the flow's netlist of kit cells in the macro's port order.
+     - LVS of the macro.
+     - the assembly of the macro
+   * - R24
+     - The plan said eight res_high_po a side where the schematic has four (W 5.73, L 2.24, about
+       197 ohm each). LVS does not compare resistor bodies, so eight drawn would give 24.6 ohm and
+       halve every v_d figure, and a 12 pV.s glitch would read 6.
+     - medium
+     - The layout draws the schematic's four segments a side, and a row of our own on the extracted
+       core holds each side at 50 ohm within 3 % at tt and p against n within 0.5 %.
+     - That row.
+     - the assembly of the analog core
+   * - R25
+     - The plan put the digital pins on the coder's side, but the thirty trim bits feed the trim
+       DACs at the array's bus edge, so straight wires would cross the routed coder or wrap round
+       both blocks.
+     - medium
+     - The trim bits, iref, outp, outn and the supplies go on the core's side, and the analog core
+       labels its trim ports on the edge that faces the boundary. Only code, clk, rst_n and binary
+       go on the coder's side.
+     - DRC and LVS of the macro.
+     - the assembly of the analog core and of the macro
+   * - R26
+     - The switching run holds the outputs still, so the model leaves out charge that depends on the
+       output level. The dynamic difference was 0.57 to 0.81 pV.s at CI's corners against
+       transistor areas up to 1.9 pV.s, and about twice that at a corner outside them. MTPR moves by
+       0.02 dB, but the model's glitch areas don't follow the output level.
+     - low
+     - A second switching schedule moves the output between its extremes, and the model takes a
+       charge linear in the output level.
+     - dynamic_difference_pvs, with a goal of our own once the fix is in.
+     - the modes step
+   * - R27
+     - The agreement bench's static sweep over 33 codes took 19 s of CPU at CI's corners and about
+       fifty times that at a corner outside them, with the same agreement. The trim bench sweeps
+       256 codes the same way.
+     - low
+     - Find what the sweep's solver does at those corners and keep its cost within a few times that
+       of CI's corners. The CPU of the sweep at the skewed crossings goes in doc/corners.rst.
+     - The crossings.
+     - this step
+   * - R28
+     - The extraction is capacitance only, so no bench sees the array's vss straps (metal1 row
+       straps 0.42 um wide, metal2 spines 0.6 um wide). The layout's geometry puts the unit sources
+       5 to 23 mV above the cell's vss label, or 2 to 16 mV with both spines fed at their foot.
+       With a gm/Id of 10.5 /V, against a reference outside the array the full-scale current falls
+       by 12 to 19 %, past the 4 % row. The placement keeps half-to-half errors under 0.02 LSB, so
+       INL is not the risk.
+     - high
+     - The spines are fed along their whole length, with an upper-metal vss mesh if needed, for a
+       peak drop of at most 1.5 mV at full current. The bias's reference units sit inside the array
+       at slots whose mean drop equals the array's within 0.2 mV. The drop map is calculated from
+       the drawn geometry and the kit's sheet resistances.
+     - That calculation, and array_current once the reference units share the array's ground.
+     - the drawing of the two cores

@@ -249,3 +249,68 @@ Icarus padded a string in $display
 A conditional string inside $display ("binary" or "rsd") printed as a padded vector, and the coder
 bench's strict parser rejected the line. The mode name is assigned to a string variable first.
 
+
+Latches flipping in every operating-point step
+----------------------------------------------
+The static sweeps (trim, current, agreement and the tester's trim ahead of every clocked bench)
+cost 24.6 Newton iterations a code at tt, 14.5 ms each, and a sweep of 64 codes in which nothing
+changes cost 2 a code, so the work was in the codes' changes. With each switch pair's gates driven
+at the rails by ideal sources the count fell to 12 a code. A latch that flips inside a 1 ms
+backward-Euler step has no capacitance to guide it, so Newton walks its regenerative loop from the
+previous state, and at sf or fs with 1.62 V and -40 C it did not converge within ten iterations, so
+ngspice cut the step back again and again (1471 rejected steps in a 42-point sweep at sf_cold, 2568 s
+against 12.9 s at tt). The static sweeps now run on flexcode_static, built from flexcode_core and
+switch_core at deck time: the select buffers, clock buffer and latches stay in place with their
+inputs at vss, and each pair's gp follows its select and gn the complement. A first cut that left
+those cells out was cheaper still, but it moved every mismatch draw, because the kit draws mismatch
+in instance order (INL of tt sample 1 went from 0.2183 to 0.0958 LSB). Keeping the instances keeps
+every draw on its device. Over two draws at each of tt, ss_cold and ff_hot the trim codes and the
+trimmed INL and DNL were unchanged in the printed digits, the derived untrimmed INL and DNL moved by
+at most 0.0003 LSB, and the levels by at most 0.56 uV. The array current was unchanged at its four
+points at tt. ngspice's device bypass skips the idle cells' evaluation, a third of the load time,
+and moved the swept levels by 0.03 uV. A trim draw went from about 170 s to about 76 s of CPU with
+other runs on the machine, and the four current runs at tt from 182 s to 105 s.
+
+First code of a sweep short of convergence
+------------------------------------------
+On the static core, code 1 of the 0 to 255 sweep at ff_hot read 3.75 uV (0.0024 LSB) away from a
+cold operating point at the same code, while every other code agreed within 0.1 uV. Each sweep is
+a new transient, and its first step predicts the devices' voltages from the initial operating point
+alone, so Newton stopped inside its tolerance but short of the point. The first position is now
+held for one more step, which costs two iterations, and code 1 agrees within 0.01 uV.
+
+Device bypass moved the glitch areas
+------------------------------------
+With `.options bypass=1` the glitch bench at tt took 255 s of CPU against 395 s, but the worst
+area went from 1.18 to 1.26 pV.s, the binary area from 1.03 to 1.36 pV.s and the step's settling
+from 1.14 to 1.24 ns. Bypass stays in the static sweeps alone, where it moved the levels by 0.03 uV.
+
+Clocked runs stepped at 0.1 ns through flat stretches
+-----------------------------------------------------
+A .tran with a tstep of 0.1 or 0.2 ns caps every step there, although the output is flat for most
+of each 10 ns cycle. The truncation error sets the step through the edges, so the clocked runs now
+give a ceiling of 1 ns and keep only the vectors they write. ngspice lowers trtol from 7 to 1 in a
+deck with XSPICE devices, and the glitch areas need that (with 7 they moved by up to 0.05 pV.s
+against a run at reltol 1e-4 with a 20 ps ceiling). The ramp, binary ramp and sine read only
+settled windows, so they set xtrtol back to 7, but with a 1 ns ceiling the sine at tt read 0.0619
+against 0.0574 LSB, because its 1 ns windows average a tail that is still moving. They take a
+0.5 ns ceiling, and read 0.0573 LSB. The step bench keeps 0.1 ns, since it reads the settling time
+between points of the tail.
+
+Binary pin not proven on transistors
+------------------------------------
+Both codings settle to the same sum, so with the macro's binary pin tied to vss the binary ramp and
+the binary glitch impulse still passed, and the only binary fault was in the RTL. A short deck plays
+binary 127, 128, 127 and reads the largest excursion of v_d outside the band between the settled
+levels before and after each step (design review R18). At tt it reads 5.19 mV with the pin working
+and 0.82 mV with the pin tied to vss, where only the stage 8 halves move. A row of our own holds it
+at 2.0 mV or more, and a planted fault ties the pin to vss.
+
+Half-node capacitance read at 0.8 V
+-----------------------------------
+The model read the half nodes' capacitance before the switching core gave their levels (about
+1.05 V at tt and 1.31 V at ff_hot, design review R19). A short run of the switching core now reads
+the levels first, the capacitance is read there, and the full switching run must reproduce the
+levels within 0.1 mV. Half 1a's node went from 623.0 to 610.9 fF at tt and from 605.5 to 582.3 fF
+at ff_hot, q_h moved by at most 0.055 fC, either way, and MTPR was unchanged to three decimals on
+two draws at each corner. A model draw costs about 2.6 s more.

@@ -91,13 +91,33 @@ def moving_edges(count):
 
 
 # KLU took 26 % less CPU than the default solver on a clocked run of the whole macro, with glitch areas
-# within 0.004 pV.s and settled readings within 2e-6 LSB. The static sweeps keep the default, which
-# was faster there.
+# within 0.004 pV.s and settled readings within 2e-6 LSB, and a third less with the 1 ns ceiling below and
+# the same areas. The static sweeps keep the default, which was faster there.
 CLOCKED_OPTIONS = ".options klu"
 
+# Step ceiling of the clocked runs. The truncation error sets the step through every edge, so the ceiling
+# only bounds the flat stretches of each cycle: on the first 120 ns of the glitch bench at tt, ceilings of
+# 0.5, 1 and 2 ns gave every area within 0.0005 pV.s of 0.1 ns, and 1 ns took a quarter less CPU. The step
+# bench keeps 0.1 ns, because it reads the settling time between points of the tail.
+CLOCKED_CEILING = "1n"
 
-def clocked_deck(run, codes, trims, name, modes=None):
-    """Deck that plays codes through the whole macro and writes outp, outn and clk."""
+# ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, as ours do. The glitch areas need that:
+# with 7 they moved by up to 0.05 pV.s against a run at reltol 1e-4 and a 20 ps ceiling, where trtol 1
+# stayed within 0.005. A record that is read only where it has settled restores 7 for less than half the
+# CPU. Its readings average a tail that is still moving, over windows 1 ns long, so it needs a finer
+# ceiling: on the first eight samples of the sine at tt, 1 ns put readings up to 0.008 LSB from that
+# reference and 0.5 ns within 0.0003.
+SETTLED_TOLERANCE = "set xtrtol=7"
+SETTLED_CEILING = "0.5n"
+
+# vectors that every clocked record writes, the only ones kept in memory
+CLOCKED_VECTORS = "v(outp) v(outn) v(clk)"
+
+
+def clocked_deck(run, codes, trims, name, modes=None, settled=False):
+    """Deck that plays codes through the whole macro and writes outp, outn and clk.
+
+    settled is for a record that is read only where the output has settled (SETTLED_TOLERANCE)."""
     stop = moving_edges(len(codes))[-1] + 11e-9
     return "\n".join([
         f"* FlexCode {name} at {run.corner}",
@@ -110,17 +130,20 @@ def clocked_deck(run, codes, trims, name, modes=None):
         CLOCKED_OPTIONS,
         ".control",
         "set num_threads=1",
-        f"tran 0.2n {stop:.4g}",
-        f"wrdata {name}.txt v(outp) v(outn) v(clk)",
+        *([SETTLED_TOLERANCE] if settled else []),
+        f"save {CLOCKED_VECTORS}",
+        f"tran 0.2n {stop:.4g} 0 {SETTLED_CEILING if settled else CLOCKED_CEILING}",
+        f"wrdata {name}.txt {CLOCKED_VECTORS}",
+        "rusage traniter accept rejected trantime",
         ".endc",
         ".end",
     ])
 
 
-def run_clocked(run, codes, trims, name, minutes=20, modes=None):
+def run_clocked(run, codes, trims, name, minutes=20, modes=None, settled=False):
     """Run the deck in batch ngspice and return its record."""
     deck = run.folder / f"{name}.sp"
-    deck.write_text(clocked_deck(run, codes, trims, name, modes) + "\n")
+    deck.write_text(clocked_deck(run, codes, trims, name, modes, settled) + "\n")
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -197,11 +220,13 @@ def glitch_sequence():
 # operating points
 
 # Each code is one backward-Euler step of HOLD from the previous code's solution. HOLD is some
-# 100,000 time constants of the slowest node, so each step is the operating point, and a step costs
-# about 25 Newton iterations against 40 for a point of ngspice's dc sweep, which starts cold.
+# 100,000 time constants of the slowest node, so each step is the operating point. On the static core a
+# step costs about 12 Newton iterations against 25 with the latches flipping and 40 for a point of
+# ngspice's dc sweep, which starts cold. Bypass skips the idle devices' evaluation, a third of the load
+# time, and moved the swept levels by 0.03 uV.
 HOLD = 1e-3
 LOAD_OHMS = 50.0
-STATIC_OPTIONS = ".options method=gear maxord=1 trtol=1e6 noinit"
+STATIC_OPTIONS = ".options method=gear maxord=1 trtol=1e6 noinit bypass=1"
 AGREEMENT_VOLTS = 0.01 * measure.LSB_VOLTS
 
 
@@ -218,11 +243,13 @@ def select_sources():
     """Select bits as a function of v(code), read from the coding reference.
 
     v(code) follows v(index), the position in sequence(), which moves by one each HOLD of a transient
-    from the position held on vstart. Between integer points the level may be anything."""
+    from the position held on vstart. The first position is held for one more step, so the step to the
+    second one starts from a settled history and not from the initial operating point alone. Between
+    integer points the level may be anything."""
     order = sequence()
     table = ", ".join(f"{index - 0.4:g},{code}, {index + 0.4:g},{code}" for index, code in enumerate(order))
     lines = ["Vstart start 0 0",
-             f"Bindex index 0 V = v(start) + floor(time / {HOLD:g} + 0.5)",
+             f"Bindex index 0 V = v(start) + max(floor(time / {HOLD:g} + 0.5) - 1, 0)",
              f"Bcode code 0 V = pwl(v(index), {table})"]
     for index in range(16):
         side, stage = ("a", "b")[index // 8], index % 8 + 1
@@ -245,8 +272,61 @@ def trim_sources():
     return "\n".join(lines)
 
 
+def _subckt(path, name):
+    """Statements of one subcircuit of a project file, continuation lines joined."""
+    text = (ROOT / path).read_text()
+    body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends {name}\b", text)
+    if not body:
+        raise SystemExit(f"{path} has no {name} subcircuit")
+    return re.sub(r"\n\+", " ", body[0]).splitlines()
+
+
+def static_core():
+    """The analog core as a subcircuit flexcode_static for operating points, with flexcode_core's ports.
+
+    Each switch pair's gates sit at the rails that its open latch gives (gp follows the select, gn its
+    complement), and the select buffers, clock buffer and latches stay in place but idle, with their
+    inputs at vss and their outputs on nodes of their own. A latch that flips inside one operating-point
+    step costs the solver about ten Newton iterations a code, and at skewed corners the step is cut
+    back again and again. Keeping every instance in its order keeps each mismatch draw on the same
+    device. The clocked benches keep the latches in the path."""
+    core = _subckt("spice/flexcode.spice", "flexcode_core")
+    switching = _subckt("spice/switch_core.spice", "switch_core")
+    buffered = {}
+    lines = [core[0].replace("flexcode_core", "flexcode_static", 1)]
+    for line in core[1:-1]:
+        words = line.split()
+        if not line.strip() or line.startswith("*"):
+            continue
+        if re.match(r"Xbuf_[ab]\d$", words[0]):
+            buffered[words[6]] = words[1]
+            line = " ".join([words[0], "vss", *words[2:]])
+        if words[0] == "Xswitch":
+            inner = switching[0].split()[2:]
+            if words[1:len(inner) + 1] != inner or words[-1] != "switch_core":
+                raise SystemExit("Xswitch does not connect switch_core port for port")
+            gates = []
+            for statement in switching[1:-1]:
+                part = statement.split()
+                if not statement.strip() or statement.startswith("*"):
+                    continue
+                if re.match(r"Xdrv_\d[ab]$", part[0]):
+                    half, select = part[0][5:], buffered[part[1]]
+                    gates += [f"Bgp_{half} {part[3]} vss V = v({select})",
+                              f"Bgn_{half} {part[4]} vss V = v(dvdd) - v({select})"]
+                    statement = " ".join([*part[:3], f"idle_{part[3]}", f"idle_{part[4]}", *part[5:]])
+                lines.append(statement)
+            if len(gates) != 32:
+                raise SystemExit(f"the static core found {len(gates) // 2} latches in switch_core, not 16")
+            lines += gates
+            continue
+        lines.append(line)
+    lines.append(".ends flexcode_static")
+    return "\n".join(lines)
+
+
 def op_deck(run):
-    """Deck for operating points at the tester's conditions, with clk held low so every latch is open."""
+    """Deck for operating points at the tester's conditions, on the analog core's DC path."""
     return "\n".join([
         f"* FlexCode operating points at {run.corner}",
         f".include {run.header}",
@@ -254,6 +334,7 @@ def op_deck(run):
         f".param vdd={trim.TESTER_VDD:g}",
         f".include {run.netlist}",
         project_text(ROOT / "spice/flexcode.spice", run.folder),
+        static_core(),
         project_text(ROOT / "benches/harness_op.spice", run.folder),
         select_sources(),
         trim_sources(),
@@ -305,10 +386,10 @@ class Macro:
         if count < 2:
             raise ValueError("a sweep plays two codes or more; use point() for one")
         self.session.command(f"alter vstart dc={first}")
-        self.session.command(f"tran {HOLD:g} {(count - 1) * HOLD:g} 0 {HOLD:g}")
+        self.session.command(f"tran {HOLD:g} {count * HOLD:g} 0 {HOLD:g}")
         time = self.session.vector("time")
         v_d = measure.differential(self.session.vector("outp"), self.session.vector("outn"))
-        position = np.floor(time / HOLD + 0.5).astype(int)
+        position = np.maximum(np.floor(time / HOLD + 0.5).astype(int) - 1, 0)
         if position[-1] != count - 1 or set(position) != set(range(count)):
             raise SystemExit(f"the sweep from position {first} did not step through {count} codes")
         # the last point of each position is the one after its own step

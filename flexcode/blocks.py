@@ -11,11 +11,11 @@ from flexcode import bench, coding, measure, model, ngspice, trim
 EDGE = bench.EDGE
 NOMINAL = np.array([coding.HALF_UNITS[int(half[0]) - 1] * model.UNIT for half in model.HALVES])
 
-# The array's half nodes are held here while their capacitance is read, before the switching core
-# has given the real common-node levels. 0.8 V is the budget's common node at ss_cold, and the
-# capacitance moves by a few percent over the common node's range.
-CAPACITANCE_LEVEL = 0.8
 CAPACITANCE_FREQUENCY = 100e6
+
+# The half nodes' capacitance is read at the levels of a first, short switching run, and the full run
+# must give the same levels. The node capacitance moves by less than 0.01 % a millivolt there.
+LEVEL_TOLERANCE = 1e-4
 
 # Switching core run, three cycles (see switching_schedule). The high phase is the real clock's
 # 5 ns, so a half that moves early shows its whole lead, and the low phase is cut to 3 ns, which
@@ -29,10 +29,10 @@ SELECT_DELAY = 1e-9
 SWITCH_SETTLE = 0.5e-9
 SWITCH_STEP = 1e-9
 
-# The half nodes at the tester's conditions come from a short transient that reads them after the
-# first rising clock edge, not from an operating point, because a latch that holds while clk is low
-# (one of the planted faults) has no defined state in an operating point with clk low.
-TESTER_STOP = 3e-9
+# The half nodes' levels at the corner and at the tester's conditions come from short transients that
+# read them after the first rising clock edge, not from an operating point, because a latch that holds
+# while clk is low (one of the planted faults) has no defined state in an operating point with clk low.
+LEVEL_STOP = 3e-9
 
 
 class BlockError(RuntimeError):
@@ -80,7 +80,7 @@ def wire_capacitance():
 
 def array_deck(run):
     """Bias, array and trim DACs as the macro instances them, each half's drain held by its own source."""
-    holds = [f"Vhold_{half} h{half} 0 dc {CAPACITANCE_LEVEL:g} ac 0" for half in model.HALVES]
+    holds = [f"Vhold_{half} h{half} 0 dc 0 ac 0" for half in model.HALVES]
     bits = [f"Vtrim_{name}{bit} trim_{name}{bit} 0 dc {{vdd*{(trim.TRIM_MID >> bit) & 1}}}"
             for name in trim.TRIMMED for bit in range(trim.TRIM_BITS)]
     return "\n".join([
@@ -219,14 +219,32 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.5g} {{vdd*{level}}}" for time, level in points) + ")"
 
 
-def switching_deck(run, capacitance, name="switching"):
+def switching_deck(run, capacitance, name="switching", levels_only=False):
     """The switching core as the macro instances it, with its select buffers and output loads, fed by
     ideal half currents. A transient at the corner writes each half's current into the outputs, the
-    load currents, the clock at the pin and the half nodes, and a short one at the tester's conditions
-    writes the half nodes again."""
+    load currents, the clock at the pin and the half nodes.
+
+    With levels_only, a short transient at the corner and one at the tester's conditions write the half
+    nodes alone. These levels don't depend on the node capacitance, so this run can go before the
+    capacitance is read."""
     start, cycles = switching_schedule()
     rises = [SWITCH_FIRST_RISE] + [rise for rise, _, _ in cycles]
     stop = rises[-1] + SWITCH_CYCLE + SELECT_DELAY + SWITCH_SETTLE
+    levels = " ".join(f"h{half}" for half in model.HALVES)
+    if levels_only:
+        analyses = [f"save {levels}",
+                    f"tran {SWITCH_STEP:g} {LEVEL_STOP:g}",
+                    f"wrdata {name}.txt {levels}",
+                    f"alter vavdd dc={trim.TESTER_VDD:g}",
+                    f"alter vdvdd dc={trim.TESTER_VDD:g}",
+                    f"alter vbench dc={trim.TESTER_VDD:g}",
+                    f"option temp={trim.TESTER_TEMP:g}",
+                    f"tran {SWITCH_STEP:g} {LEVEL_STOP:g}",
+                    f"wrdata {name}_tester.txt {levels}"]
+    else:
+        analyses = ["save clk " + levels + " " + " ".join(LOADS + SENSES),
+                    f"tran {SWITCH_STEP:g} {stop:.5g}",
+                    f"wrdata {name}.txt clk " + " ".join(LOADS + SENSES) + " " + levels]
     clock = [(0.0, 0)]
     for rise in rises:
         clock += [(rise, 0), (rise + EDGE, 1), (rise + SWITCH_HIGH, 1), (rise + SWITCH_HIGH + EDGE, 0)]
@@ -243,7 +261,6 @@ def switching_deck(run, capacitance, name="switching"):
 
     halves = [f"Ihalf_{half} h{half} 0 {current:.6g}" for half, current in zip(model.HALVES, NOMINAL)]
     nodes = [f"Chalf_{half} h{half} 0 {value:.4g}" for half, value in zip(model.HALVES, capacitance)]
-    levels = " ".join(f"h{half}" for half in model.HALVES)
     return "\n".join([
         f"* FlexCode switching core at {run.corner}",
         f".include {run.header}",
@@ -264,15 +281,7 @@ def switching_deck(run, capacitance, name="switching"):
         "Cload_n outn 0 2p",
         ".control",
         "set num_threads=1",
-        "save clk " + levels + " " + " ".join(LOADS + SENSES),
-        f"tran {SWITCH_STEP:g} {stop:.5g}",
-        f"wrdata {name}.txt clk " + " ".join(LOADS + SENSES) + " " + levels,
-        "alter vavdd dc=" + f"{trim.TESTER_VDD:g}",
-        "alter vdvdd dc=" + f"{trim.TESTER_VDD:g}",
-        "alter vbench dc=" + f"{trim.TESTER_VDD:g}",
-        f"option temp={trim.TESTER_TEMP:g}",
-        f"tran {SWITCH_STEP:g} {TESTER_STOP:g}",
-        f"wrdata {name}_tester.txt {levels}",
+        *analyses,
         ".endc",
         ".end",
     ])
@@ -339,11 +348,10 @@ def node_levels(time, nodes, opens):
     return np.array([measure.window_mean(time, nodes[half], opens - SWITCH_SETTLE, opens) for half in model.HALVES])
 
 
-def run_switching(run, capacitance, name="switching", minutes=10):
-    """The switching run in batch ngspice, since the session holds the array. Returns the Switching
-    record and the half nodes' levels at the corner and at the tester's conditions."""
+def _batch(run, text, name, minutes):
+    """Run a deck in batch ngspice, since the session holds the array."""
     deck = run.folder / f"{name}.sp"
-    deck.write_text(switching_deck(run, capacitance, name) + "\n")
+    deck.write_text(text + "\n")
     log = run.folder / f"{name}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream, stderr=subprocess.STDOUT,
@@ -352,6 +360,23 @@ def run_switching(run, capacitance, name="switching", minutes=10):
     errors = [line.strip() for line in text.splitlines() if ngspice.ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise BlockError(f"ngspice failed on {deck} ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
+
+
+def run_levels(run, name="switching_levels", minutes=5):
+    """The half nodes' levels in the switching core at rest, at the corner and at the tester's conditions.
+    The node capacitance is the wire estimate alone, since the levels don't depend on it."""
+    _batch(run, switching_deck(run, wire_capacitance(), name, levels_only=True), name, minutes)
+    nodes = [f"h{half}" for half in model.HALVES]
+    found = []
+    for path in (run.folder / f"{name}.txt", run.folder / f"{name}_tester.txt"):
+        columns = measure.read_columns(path, nodes)
+        found.append(node_levels(columns["time"], {half: columns[f"h{half}"] for half in model.HALVES}, LEVEL_STOP))
+    return tuple(found)
+
+
+def run_switching(run, capacitance, name="switching", minutes=10):
+    """The switching run. Returns the Switching record and the half nodes' levels at the corner."""
+    _batch(run, switching_deck(run, capacitance, name), name, minutes)
     nodes = [f"h{half}" for half in model.HALVES]
     columns = measure.read_columns(run.folder / f"{name}.txt", ["clk", *LOADS, *SENSES, *nodes])
     loads = [np.abs(columns[load]) for load in LOADS]
@@ -360,11 +385,8 @@ def run_switching(run, capacitance, name="switching", minutes=10):
     halves = {half: columns[f"v.xswitch.vsense_n{half}#branch"] - columns[f"v.xswitch.vsense_p{half}#branch"]
               for half in model.HALVES}
     switching = Switching(columns["time"], columns["clk"], halves, sum(loads[:4]) - sum(loads[4:]), run.vdd)
-    first = switching_schedule()[1][0][0] + SELECT_DELAY
-    levels = node_levels(columns["time"], {half: columns[f"h{half}"] for half in model.HALVES}, first)
-    tester = measure.read_columns(run.folder / f"{name}_tester.txt", nodes)
-    tester_levels = node_levels(tester["time"], {half: tester[f"h{half}"] for half in model.HALVES}, TESTER_STOP)
-    return switching, levels, tester_levels
+    levels = node_levels(columns["time"], {half: columns[f"h{half}"] for half in model.HALVES}, LEVEL_STOP)
+    return switching, levels
 
 
 def cpu_seconds():
@@ -376,19 +398,29 @@ def cpu_seconds():
 class Blocks:
     """Both block simulations at the run's corner and draw, and the model's halves from them.
 
-    The array's half nodes are held at the levels that the switching core gives them with nominal
-    half currents, read from the switching run at the corner and at the tester's conditions."""
+    A short switching run gives the levels of the half nodes with nominal half currents, at the corner and
+    at the tester's conditions. The array's half nodes are held at those levels for the node capacitance,
+    the trim and the currents at the corner, and the full switching run takes that capacitance."""
 
     def __init__(self, run, session):
         self.cpu = {}
         start = cpu_seconds()
         self.array = SourceArray(run, session)
-        self.array.set_conditions(run.vdd, run.temp, [CAPACITANCE_LEVEL] * len(model.HALVES))
-        self.capacitance = self.array.capacitances() + wire_capacitance()
-        self.cpu["array load and node capacitance"] = cpu_seconds() - start
+        self.cpu["array load"] = cpu_seconds() - start
 
         start = cpu_seconds()
-        self.switching, self.levels, self.tester_levels = run_switching(run, self.capacitance)
+        self.levels, self.tester_levels = run_levels(run)
+        self.array.set_conditions(run.vdd, run.temp, self.levels)
+        self.capacitance = self.array.capacitances() + wire_capacitance()
+        self.cpu["half node levels and capacitance"] = cpu_seconds() - start
+
+        start = cpu_seconds()
+        self.switching, levels = run_switching(run, self.capacitance)
+        moved = np.abs(levels - self.levels)
+        if np.max(moved) > LEVEL_TOLERANCE:
+            half = model.HALVES[int(np.argmax(moved))]
+            raise BlockError(f"half {half} sits {np.max(moved) * 1e3:.3g} mV away from the level at which its "
+                             "capacitance was read")
         self.cpu["switching core"] = cpu_seconds() - start
 
         start = cpu_seconds()

@@ -202,3 +202,28 @@ def read_columns(path, names):
     for index, name in enumerate(names):
         columns[name] = table[:, 2 * index + 1]
     return columns
+
+
+def band_excursion(time, v_d, edge, before, after, span=10e-9):
+    """Largest excursion of v_d outside the band between its settled levels before and after a transition,
+    over span from the falling edge, in V.
+
+    before and after are the settled levels. A move that runs straight from one level to the other reads 0,
+    however large it is, so only overshoot and halves that move against each other count."""
+    time, v_d = _waveform(time, v_d)
+    low, high = min(before, after), max(before, after)
+    _, samples = _resample(time, v_d, edge, edge + span)
+    return float(max(np.max(samples) - high, low - np.min(samples), 0.0))
+
+
+def worst_excursion(time, v_d, transitions, span=10e-9):
+    """Largest band_excursion() of several transitions. Returns (V, index).
+
+    Each transition is (edge, before, after), with before and after the (start, stop) windows over which
+    v_d is averaged for its settled levels."""
+    found = [band_excursion(time, v_d, edge, window_mean(time, v_d, *before), window_mean(time, v_d, *after), span)
+             for edge, before, after in transitions]
+    if not found:
+        raise MeasureError("no transition was given")
+    index = int(np.argmax(found))
+    return found[index], index

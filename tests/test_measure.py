@@ -252,3 +252,55 @@ def test_garbled_columns_fail(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_columns(tmp_path / "none.txt", ["outp"])
+
+
+# excursion outside the settled band (binary mode)
+
+def test_straight_steps_make_no_excursion():
+    time, v_d, edges = dac_waveform([127, 128, 127, 255, 0])
+    for edge, before, after in zip(edges[1:], [127, 128, 127, 255], [128, 127, 255, 0]):
+        found = measure.band_excursion(time, v_d, edge, (before - 127.5) * LSB_VOLTS, (after - 127.5) * LSB_VOLTS)
+        assert found == pytest.approx(0.0, abs=1e-9)
+
+
+def test_excursion_on_either_side_of_the_band():
+    time = np.linspace(0, 20e-9, 20001)
+    step = np.where(time > 1.5e-9, LSB_VOLTS, 0.0)
+    above = step + np.where((time > 2e-9) & (time < 2.5e-9), 6e-3, 0.0)
+    below = step - np.where((time > 2e-9) & (time < 2.5e-9), 6e-3, 0.0)
+    assert measure.band_excursion(time, above, 1e-9, 0.0, LSB_VOLTS) == pytest.approx(6e-3)
+    assert measure.band_excursion(time, below, 1e-9, 0.0, LSB_VOLTS) == pytest.approx(6e-3 - LSB_VOLTS)
+    # the same waveforms falling: the band does not care which level comes first
+    assert measure.band_excursion(time, LSB_VOLTS - above, 1e-9, LSB_VOLTS, 0.0) == pytest.approx(6e-3)
+
+
+def test_excursion_only_inside_its_span():
+    time = np.linspace(0, 30e-9, 30001)
+    v_d = np.where((time > 12e-9) & (time < 13e-9), 5e-3, 0.0)
+    assert measure.band_excursion(time, v_d, 1e-9, 0.0, 0.0) == 0.0
+    assert measure.band_excursion(time, v_d, 3e-9, 0.0, 0.0) == pytest.approx(5e-3)
+
+
+def test_worst_excursion_in_either_order():
+    for sizes in ((1e-3, 4e-3), (4e-3, 1e-3)):
+        time = np.linspace(0, 40e-9, 40001)
+        v_d = np.zeros_like(time)
+        transitions = []
+        for edge, size in zip((12e-9, 24e-9), sizes):
+            v_d[(time > edge + 1e-9) & (time < edge + 2e-9)] = -size
+            transitions.append((edge, (edge - 4e-9, edge), (edge + 6e-9, edge + 9.5e-9)))
+        found, index = measure.worst_excursion(time, v_d, transitions)
+        assert found == pytest.approx(4e-3)
+        assert index == sizes.index(4e-3)
+
+
+def test_excursion_needs_a_record_and_a_transition():
+    time = np.linspace(0, 20e-9, 201)
+    with pytest.raises(MeasureError):
+        measure.band_excursion(time, np.zeros(200), 1e-9, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.band_excursion(time, np.zeros_like(time), 15e-9, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.band_excursion(time, np.full_like(time, np.nan), 1e-9, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        measure.worst_excursion(time, np.zeros_like(time), [])

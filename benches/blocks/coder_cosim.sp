@@ -4,12 +4,13 @@ FlexCode coder through d_cosim, register latency and output delay
 * the code present at rising edge n shows on the selects 1.0 ns after rising edge n+1.
 * Codes 0, 63, 64, 191 and 255 are sampled at 15, 25, 35, 45 and 55 ns in RSD mode, code
 * 191 at 65 ns in binary mode and at 75 ns in RSD mode again, so the last step changes the
-* mode alone. rst_n is released at 12 ns, after the first rising edge.
+* mode alone. rst_n is released at 7.5 ns, 2.5 ns after the first rising edge, inside the
+* input window of the pins.
 
 .include $ROOT/spice/coder.spice
 
 vclk clk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
-vrst rst_n 0 PWL(0 0 12n 0 12.1n {vdd})
+vrst rst_n 0 PWL(0 0 7.5n 0 7.6n {vdd})
 
 * code7 and code6 apart, bits 5 to 0 alike for every code
 vcode7 code7 0 PWL(0 0 40n 0 40.1n {vdd})
