@@ -24,5 +24,6 @@ slope, offset = measure.fit_line(np.repeat(CODES, 2), values.reshape(-1))
 plots.record(run.folder / f"{name}.png", time, v_d, edges, values,
              f"52-code ramp{', binary mode' if binary else ''}, {run.corner}")
 print(" ".join(f"trim_{half}={code}" for half, code in trims.items()))
+print(f"CPU time of the run, ngspice included: {bench.cpu_seconds():.1f} s")
 print(f"step_mv = {slope * 1e3:.5f}")
 print(f"error_lsb = {error:.4f}")

@@ -15,4 +15,5 @@ values = measure.readings(time, v_d, edges)
 
 plots.record(run.folder / "sine.png", time, v_d, edges, values, "48-sample sine, " + run.corner)
 print(" ".join(f"trim_{name}={code}" for name, code in trims.items()))
+print(f"CPU time of the run, ngspice included: {bench.cpu_seconds():.1f} s")
 print(f"error_lsb = {measure.tracking_error(CODES, values):.4f}")

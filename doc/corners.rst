@@ -244,7 +244,8 @@ step of 1 ms from the previous code. With the latches in that path, the agreemen
 over its 33 codes took 12.9 s at tt but 2568 s at sf, 1.62 V and -40 C and 1734 s at fs, 1.62 V
 and -40 C, where a latch that flips inside one step did not converge in ngspice's ten iterations and
 the step was cut back 1471 and 1010 times. The sweep now runs on the static core, with each switch
-pair's gates at the rails that its open latch gives and the latches idle (doc/failures.rst), and
+pair's gates at the rails that its open latch gives and the latches left out (Failures, section
+Latches flipping in every operating-point step), and
 `make crossings` runs the agreement bench at the four skewed crossings below. Each row is one run of
 the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 codes".
 

@@ -167,11 +167,11 @@ Trim procedure
 
 The tester trims the six halves of stages 1 to 3 in two passes at 27 C with avdd and dvdd at
 1.8 V and 125 uA into iref. Each measurement is the settled v_d with the code held. The trim bench
-reads the same levels as operating points of the analog core, with the selects set from the coding
-reference and each switch pair's gates at the rails that its open latch gives them. The latches,
-select buffers and clock buffer stay in that netlist, idle, so each mismatch draw falls on the same
-devices as in the clocked benches, but they no longer flip at every code, which took half of the
-solver's Newton iterations.
+reads the same levels as operating points of the analog core's DC path (bias, array, trim DACs,
+switch pairs and loads), with the selects set from the coding reference and each switch pair's gates
+at the rails that its open latch gives them. The latches, select buffers and clock buffer carry no
+current at DC and are left out of that netlist, since a latch that flips at every code took half of
+the solver's Newton iterations.
 
 Two codes isolate half h when their select bits differ in that half alone. For stage j, two codes
 that differ only in code bit 7 - j isolate half ja when code7 is 0 and half jb when code7 is 1. For

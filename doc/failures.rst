@@ -259,17 +259,34 @@ at the rails by ideal sources the count fell to 12 a code. A latch that flips in
 backward-Euler step has no capacitance to guide it, so Newton walks its regenerative loop from the
 previous state, and at sf or fs with 1.62 V and -40 C it did not converge within ten iterations, so
 ngspice cut the step back again and again (1471 rejected steps in a 42-point sweep at sf_cold, 2568 s
-against 12.9 s at tt). The static sweeps now run on flexcode_static, built from flexcode_core and
-switch_core at deck time: the select buffers, clock buffer and latches stay in place with their
-inputs at vss, and each pair's gp follows its select and gn the complement. A first cut that left
-those cells out was cheaper still, but it moved every mismatch draw, because the kit draws mismatch
-in instance order (INL of tt sample 1 went from 0.2183 to 0.0958 LSB). Keeping the instances keeps
-every draw on its device. Over two draws at each of tt, ss_cold and ff_hot the trim codes and the
-trimmed INL and DNL were unchanged in the printed digits, the derived untrimmed INL and DNL moved by
-at most 0.0003 LSB, and the levels by at most 0.56 uV. The array current was unchanged at its four
-points at tt. ngspice's device bypass skips the idle cells' evaluation, a third of the load time,
-and moved the swept levels by 0.03 uV. A trim draw went from about 170 s to about 76 s of CPU with
-other runs on the machine, and the four current runs at tt from 182 s to 105 s.
+against 12.9 s at tt).
+
+The static sweeps now run on flexcode_static, built from flexcode_core and switch_core at deck
+time: bias, array, trim DACs, loads and switch pairs, with each pair's gp following its select and
+gn the complement. A first cut kept the select buffers, clock buffer and latches in place, idle,
+because the kit draws mismatch in instance order and leaving them out moves every draw. Over two
+draws at each of tt, ss_cold and ff_hot that cut left the trim codes and the trimmed INL and DNL
+unchanged in the printed digits, the derived untrimmed INL and DNL within 0.0003 LSB and the
+levels within 0.56 uV, which shows that the static core reads the same levels as the latched
+netlist on the same draw. The final core leaves the idle cells out, since they carry no current at
+DC and cost a third of each iteration, so the trim, current and agreement benches read new draws
+of the same distribution (INL of tt sample 1 went from 0.2183 to 0.0958 LSB). The clocked benches
+keep the latches. They and the agreement bench run without mismatch, so the tester's trim on the
+static core sees the same devices as their clocked netlist.
+
+ngspice's device bypass would save a quarter more, but with it the cold operating point of the
+current bench at ff_hot, 1.98 V and -40 C settled in a false state with 86.2 mA in the array
+against 4.008 mA without it, and CI failed on array_current. No static sweep uses bypass.
+
+Selects one Newton iteration a link late
+----------------------------------------
+The static sweeps set each select from a chain of sources: the sequence position from time, the code
+from the position through a flat table, and the select from the code through another. A flat
+table's slope is zero, so Newton's first iteration at a new code kept the old code and the second
+the old selects, and the pair gates moved only in the third. Each select is now one source on time
+and the sweep's start position. On the trim bench's tester passes and 256-code sweep at tt, sample
+1, the Newton iterations went from 4898 to 4254 and the CPU of the 256-code sweep from 22.2 to 18.2 s,
+with every level within 0.0001 uV of the chained sources.
 
 First code of a sweep short of convergence
 ------------------------------------------
@@ -283,7 +300,15 @@ Device bypass moved the glitch areas
 ------------------------------------
 With `.options bypass=1` the glitch bench at tt took 255 s of CPU against 395 s, but the worst
 area went from 1.18 to 1.26 pV.s, the binary area from 1.03 to 1.36 pV.s and the step's settling
-from 1.14 to 1.24 ns. Bypass stays in the static sweeps alone, where it moved the levels by 0.03 uV.
+from 1.14 to 1.24 ns. The clocked runs keep ngspice's default, bypass off.
+
+Glitch areas need ngspice's trtol of 1
+--------------------------------------
+Setting xtrtol back toward ngspice's default would cut the glitch bench's CPU at tt from 239 to 183 s
+(xtrtol 3) or 145 s (xtrtol 7), with 26471 or 20108 Newton iterations against 35452. The worst area
+moved by 0.013 and 0.009 pV.s, but single transitions moved by up to 0.051 and 0.208 pV.s against
+trtol 1, whose areas stayed within 0.005 pV.s of a run at reltol 1e-4 and a 20 ps ceiling. The
+glitch, binary glitch and agreement benches keep trtol 1.
 
 Clocked runs stepped at 0.1 ns through flat stretches
 -----------------------------------------------------

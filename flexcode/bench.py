@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -30,6 +31,12 @@ class Run:
             raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
         self.seed = os.environ.get("SIGNOFF_SEED", "")
+
+
+def cpu_seconds():
+    """User and system time of this process and every child it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def project_text(path, folder):
@@ -222,11 +229,11 @@ def glitch_sequence():
 # Each code is one backward-Euler step of HOLD from the previous code's solution. HOLD is some
 # 100,000 time constants of the slowest node, so each step is the operating point. On the static core a
 # step costs about 12 Newton iterations against 25 with the latches flipping and 40 for a point of
-# ngspice's dc sweep, which starts cold. Bypass skips the idle devices' evaluation, a third of the load
-# time, and moved the swept levels by 0.03 uV.
+# ngspice's dc sweep, which starts cold. Device bypass would save a quarter more, but it led a cold
+# operating point at ff, 1.98 V and -40 C to a false state with 86 mA in the array.
 HOLD = 1e-3
 LOAD_OHMS = 50.0
-STATIC_OPTIONS = ".options method=gear maxord=1 trtol=1e6 noinit bypass=1"
+STATIC_OPTIONS = ".options method=gear maxord=1 trtol=1e6 noinit"
 AGREEMENT_VOLTS = 0.01 * measure.LSB_VOLTS
 
 
@@ -240,25 +247,25 @@ def sequence():
 
 
 def select_sources():
-    """Select bits as a function of v(code), read from the coding reference.
+    """Select bits as a function of the position in sequence(), read from the coding reference.
 
-    v(code) follows v(index), the position in sequence(), which moves by one each HOLD of a transient
-    from the position held on vstart. The first position is held for one more step, so the step to the
-    second one starts from a settled history and not from the initial operating point alone. Between
-    integer points the level may be anything."""
+    The position moves by one each HOLD of a transient from the one held on vstart, and the first
+    position is held for one more step, so the step to the second one starts from a settled history
+    and not from the initial operating point alone. Each select is a function of time and vstart
+    alone: a chain of sources through a flat table (position to code to select) would move the gates
+    one Newton iteration a link late, since a flat table's slope is zero. Between integer positions
+    the level may be anything."""
     order = sequence()
-    table = ", ".join(f"{index - 0.4:g},{code}, {index + 0.4:g},{code}" for index, code in enumerate(order))
-    lines = ["Vstart start 0 0",
-             f"Bindex index 0 V = v(start) + max(floor(time / {HOLD:g} + 0.5) - 1, 0)",
-             f"Bcode code 0 V = pwl(v(index), {table})"]
+    position = f"v(start) + max(floor(time / {HOLD:g} + 0.5) - 1, 0)"
+    lines = ["Vstart start 0 0"]
     for index in range(16):
         side, stage = ("a", "b")[index // 8], index % 8 + 1
         points = []
-        for code in range(256):
+        for step, code in enumerate(order):
             a, b = coding.selects(code)
             level = (a if side == "a" else b)[stage - 1]
-            points += [f"{code - 0.4:g},{level}", f"{code + 0.4:g},{level}"]
-        lines.append(f"Bsel_{side}{stage} sel_{side}{stage} 0 V = v(dvdd) * pwl(v(code), {', '.join(points)})")
+            points += [f"{step - 0.4:g},{level}", f"{step + 0.4:g},{level}"]
+        lines.append(f"Bsel_{side}{stage} sel_{side}{stage} 0 V = v(dvdd) * pwl({position}, {', '.join(points)})")
     return "\n".join(lines)
 
 
@@ -282,47 +289,29 @@ def _subckt(path, name):
 
 
 def static_core():
-    """The analog core as a subcircuit flexcode_static for operating points, with flexcode_core's ports.
+    """The analog core's DC path as a subcircuit flexcode_static for operating points: bias, array, trim
+    DACs, loads and wires from flexcode_core, the switch pairs from switch_core, and each pair's gates at
+    the rails that its open latch gives (gp follows the select, gn its complement).
 
-    Each switch pair's gates sit at the rails that its open latch gives (gp follows the select, gn its
-    complement), and the select buffers, clock buffer and latches stay in place but idle, with their
-    inputs at vss and their outputs on nodes of their own. A latch that flips inside one operating-point
-    step costs the solver about ten Newton iterations a code, and at skewed corners the step is cut
-    back again and again. Keeping every instance in its order keeps each mismatch draw on the same
-    device. The clocked benches keep the latches in the path."""
+    A latch that flips inside one operating-point step costs the solver about ten Newton iterations a
+    code, and at skewed corners the step is cut back again and again, so the select buffers, clock
+    buffer and latches are left out. They carry no current at DC, and the clocked benches keep them."""
     core = _subckt("spice/flexcode.spice", "flexcode_core")
     switching = _subckt("spice/switch_core.spice", "switch_core")
-    buffered = {}
-    lines = [core[0].replace("flexcode_core", "flexcode_static", 1)]
-    for line in core[1:-1]:
-        words = line.split()
-        if not line.strip() or line.startswith("*"):
-            continue
-        if re.match(r"Xbuf_[ab]\d$", words[0]):
-            buffered[words[6]] = words[1]
-            line = " ".join([words[0], "vss", *words[2:]])
-        if words[0] == "Xswitch":
-            inner = switching[0].split()[2:]
-            if words[1:len(inner) + 1] != inner or words[-1] != "switch_core":
-                raise SystemExit("Xswitch does not connect switch_core port for port")
-            gates = []
-            for statement in switching[1:-1]:
-                part = statement.split()
-                if not statement.strip() or statement.startswith("*"):
-                    continue
-                if re.match(r"Xdrv_\d[ab]$", part[0]):
-                    half, select = part[0][5:], buffered[part[1]]
-                    gates += [f"Bgp_{half} {part[3]} vss V = v({select})",
-                              f"Bgn_{half} {part[4]} vss V = v(dvdd) - v({select})"]
-                    statement = " ".join([*part[:3], f"idle_{part[3]}", f"idle_{part[4]}", *part[5:]])
-                lines.append(statement)
-            if len(gates) != 32:
-                raise SystemExit(f"the static core found {len(gates) // 2} latches in switch_core, not 16")
-            lines += gates
-            continue
-        lines.append(line)
-    lines.append(".ends flexcode_static")
-    return "\n".join(lines)
+    ports = core[0].split()[2:]
+    ports.remove("clk")
+    buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line)}
+    kept = [line for line in core[1:-1] if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line)]
+    pairs = [line for line in switching if re.match(r"Xsw_\d[ab]\s", line)]
+    gates = []
+    for line in switching:
+        if re.match(r"Xdrv_\d[ab]\s", line):
+            name, data, _, gp, gn = line.split()[:5]
+            select = buffered[data]
+            gates += [f"Bgp_{name[5:]} {gp} vss V = v({select})", f"Bgn_{name[5:]} {gn} vss V = v(dvdd) - v({select})"]
+    if len(pairs) != 16 or len(gates) != 32:
+        raise SystemExit(f"the static core found {len(pairs)} switch pairs and {len(gates) // 2} latches, not 16")
+    return "\n".join([f".subckt flexcode_static {' '.join(ports)}", *kept, *pairs, *gates, ".ends flexcode_static"])
 
 
 def op_deck(run):

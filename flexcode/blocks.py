@@ -1,7 +1,6 @@
 """Block simulations behind the error model: the source array for I_h, the switching core for d_h and q_h."""
 
 import re
-import resource
 import subprocess
 
 import numpy as np
@@ -389,10 +388,7 @@ def run_switching(run, capacitance, name="switching", minutes=10):
     return switching, levels
 
 
-def cpu_seconds():
-    """User and system time of this process and every child it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+cpu_seconds = bench.cpu_seconds
 
 
 class Blocks:

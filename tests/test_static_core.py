@@ -1,30 +1,41 @@
-import re
-
 from flexcode import bench
 
 
-def instances(lines):
-    return [line.split()[0] for line in lines if re.match(r"[XxCcBb]\w*\s", line)]
-
-
-def test_static_core_keeps_every_instance_in_order():
+def test_static_core_holds_the_dc_path():
     core = bench._subckt("spice/flexcode.spice", "flexcode_core")
-    switching = bench._subckt("spice/switch_core.spice", "switch_core")
-    expected = []
-    for name in instances(core):
-        expected += [name for name in instances(switching)] if name == "Xswitch" else [name]
     static = bench.static_core().splitlines()
-    assert [name for name in instances(static) if not name.startswith("B")] == expected
-    assert static[0].split()[2:] == core[0].split()[2:]
+    names = [line.split()[0] for line in static[1:-1]]
+    assert static[0].split()[2:] == [port for port in core[0].split()[2:] if port != "clk"]
+    for kept in ("Xbias", "Xarray", "Xtrim_1a", "Xtrim_3b", "Xload_p1", "Xload_n4", "Cwire_outp", "Cwire_h8b"):
+        assert kept in names
+    assert not [name for name in names if name.startswith(("Xbuf", "Xdrv", "Xswitch"))]
+    assert sum(name.startswith("Xsw_") for name in names) == 16
 
 
-def test_pairs_follow_their_selects_and_latches_idle():
+def test_pairs_follow_their_selects():
     static = bench.static_core().splitlines()
     sources = {line.split()[0]: line for line in static if line.startswith("B")}
     assert len(sources) == 32
     assert sources["Bgp_1a"] == "Bgp_1a gp1a vss V = v(sel_a1)"
     assert sources["Bgn_8b"] == "Bgn_8b gn8b vss V = v(dvdd) - v(sel_b8)"
-    drivers = [line.split() for line in static if line.startswith("Xdrv_")]
-    assert all(words[3].startswith("idle_") and words[4].startswith("idle_") for words in drivers)
-    buffers = [line.split() for line in static if line.startswith("Xbuf_") and "buf_2" in line]
-    assert len(buffers) == 16 and all(words[1] == "vss" for words in buffers)
+
+
+def test_selects_follow_the_sequence_directly():
+    """Each select is read from time and vstart alone, so the gates move in the first Newton iteration."""
+    import re
+
+    from flexcode import coding
+
+    order = bench.sequence()
+    lines = [line for line in bench.select_sources().splitlines() if line.startswith("Bsel_")]
+    assert len(lines) == 16
+    for line in lines:
+        name = line.split()[0]
+        side, stage = name[5], int(name[6])
+        assert set(re.findall(r"v\((\w+)\)", line)) == {"start", "dvdd"}
+        table = line.split(f"pwl(v(start) + max(floor(time / {bench.HOLD:g} + 0.5) - 1, 0), ")[1].rstrip(")")
+        levels = [float(point.split(",")[1]) for point in table.split(", ")][::2]
+        assert len(levels) == len(order)
+        for position, code in enumerate(order):
+            a, b = coding.selects(code)
+            assert levels[position] == (a if side == "a" else b)[stage - 1]
