@@ -241,13 +241,14 @@ Static sweep at the skewed processes
 
 The trim, current and agreement benches solve one operating point per code, as a backward-Euler
 step of 1 ms from the previous code. With the latches in that path, the agreement bench's sweep
-over its 33 codes took 12.9 s at tt but 2568 s at sf, 1.62 V and -40 C and 1734 s at fs, 1.62 V
-and -40 C, where a latch that flips inside one step did not converge in ngspice's ten iterations and
-the step was cut back 1471 and 1010 times. The sweep now runs on the static core, with each switch
-pair's gates at the rails that its open latch gives and the latches left out (Failures, section
-Latches flipping in every operating-point step), and
-`make crossings` runs the agreement bench at the four skewed crossings below. Each row is one run of
-the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 codes".
+over its 33 codes took 12 to 21 s at CI's corners but 2568 s at sf, 1.62 V and -40 C and 1734 s at
+fs, 1.62 V and -40 C, where a latch that flips inside one step did not converge in ngspice's ten
+iterations and the step was cut back 1471 and 1010 times. The sweep now runs on the analog core's
+DC path, with each switch pair's gates at the rails that its open latch gives and the latches, select
+buffers and clock buffer left out (Failures, section Latches flipping in every operating-point
+step), and `make crossings` runs the agreement bench at the four skewed crossings below. Each row
+is one run of the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33
+codes".
 
 .. list-table::
    :header-rows: 1
@@ -264,24 +265,24 @@ the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 
      - tt
      - 1.80 V
      - 27 C
-     - 12.9
-     - 11.4
+     - 14.3
+     - 3.5
      - 0.0011
      - 0.83
    * - ss_cold
      - ss
      - 1.62 V
      - -40 C
-     -
-     - 12.1
+     - 21.2
+     - 3.0
      - 0.0015
      - 0.59
    * - ff_hot
      - ff
      - 1.98 V
      - 105 C
-     -
-     - 11.4
+     - 12.3
+     - 3.3
      - 0.0010
      - 0.66
    * - sf_cold
@@ -289,7 +290,7 @@ the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 
      - 1.62 V
      - -40 C
      - 2568
-     - 12.9
+     - 3.0
      - 0.0015
      - 1.30
    * - sf_hot
@@ -297,7 +298,7 @@ the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 
      - 1.98 V
      - 105 C
      - 19.6
-     - 9.4
+     - 2.5
      - 0.0009
      - 0.88
    * - fs_cold
@@ -305,7 +306,7 @@ the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 
      - 1.62 V
      - -40 C
      - 1734
-     - 13.9
+     - 3.6
      - 0.0016
      - 0.67
    * - fs_hot
@@ -313,15 +314,17 @@ the bench, and the CPU is the sweep's own, printed by the bench as "macro at 33 
      - 1.98 V
      - 105 C
      - 23.5
-     - 10.9
+     - 4.4
      - 0.0009
      - 0.77
 
-The figures before come from the same sweep deck run by hand on the earlier netlist with ngspice's
-own counters, those now from `signoff sim` of the agreement bench (tt, ss_cold and ff_hot from
-signoff/flexcode.toml, the rest from benches/crossings.toml), on a machine running other
-simulations at the same time. res and cap are nominal at the four skewed crossings. The sweep now
-costs 9 to 14 s at every corner, and the trim bench, which sweeps some 480 codes a draw, took 83 s
-of CPU a draw at sf_cold (two draws) against 76 s at CI's three corners in the same conditions. The
+The figures before come, at tt, ss_cold and ff_hot, from a CI run of commit 1e5a15e on this machine
+(`bash .ci/run` on a clean clone), and at the skewed crossings from the same sweep deck run by hand
+on that netlist with ngspice's own counters. The figures now come, at tt, ss_cold and ff_hot, from
+the CI run of commit 06d23e4 and, at the skewed crossings, from `signoff sim benches/crossings.toml
+agreement --corner sf_cold,sf_hot,fs_cold,fs_hot` on the same commit. res and cap are nominal at the
+four skewed crossings. The sweep now costs 2.5 to 4.4 s at every corner. The trim bench, which
+sweeps some 400 codes a draw, took 32.7 and 34.2 s of CPU for two draws at sf_cold against 32.4 and
+30.0 s for two draws at tt in the same `signoff sim` run, and 21 to 40 s a draw in that CI run. The
 agreement stays within 0.0016 LSB. The dynamic difference reaches 1.30 pV.s at sf_cold, where the
 model's fixed switching charge follows the output level least (design review R26).

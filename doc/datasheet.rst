@@ -254,7 +254,7 @@ Results
 -------
 
 The figures come from ``signoff run signoff/flexcode.toml`` in a CI run (``bash .ci/run`` on a
-clean clone with an empty HOME) of commit 7a4ecca, which ended SIGNOFF PASS on both configurations.
+clean clone with an empty HOME) of commit 06d23e4, which ended SIGNOFF PASS on both configurations.
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
 1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
 each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
@@ -287,20 +287,20 @@ routed netlist in OpenROAD and OpenSTA.
    * - sine tracking, 48 samples (LSB)
      - at most 1
      - 0.057
-     - 0.057
+     - 0.058
      - 0.107
      - transistors, array extracted
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
-     - 0.218
-     - 0.241
-     - 0.170
+     - 0.201
+     - 0.223
+     - 0.224
      - transistors, array extracted
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
-     - 0.205
-     - 0.235
-     - 0.223
+     - 0.211
+     - 0.243
+     - 0.189
      - transistors, array extracted
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
@@ -311,24 +311,24 @@ routed netlist in OpenROAD and OpenSTA.
    * - full-scale settling (ns)
      - at most 8
      - 1.14
-     - 1.43
+     - 1.44
      - 0.97
      - transistors, array extracted
    * - clock to output, full-scale step (ns)
      - none
      - 0.47
-     - 0.65
+     - 0.66
      - 0.39
      - transistors, array extracted
    * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
      - 1.18
      - 1.95
-     - 1.10
+     - 1.11
      - transistors, array extracted
    * - binary 127/128 and back, excursion outside the settled band (mV, our own row)
      - at least 2.0
-     - 5.19 (working tree, not yet a CI run)
+     - 5.19
      - tt only
      - tt only
      - transistors, array extracted
@@ -352,7 +352,7 @@ routed netlist in OpenROAD and OpenSTA.
      - model fed by the extracted array and the switching core's schematic
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
-     - -0.22
+     - -0.21
      - 0.04
      - -0.35
      - model fed by the extracted array and the switching core's schematic
@@ -364,9 +364,9 @@ routed netlist in OpenROAD and OpenSTA.
      - model against transistors, array extracted
    * - model against transistors, largest area difference over 28 transitions (pV.s)
      - none
-     - 0.81
-     - 0.57
-     - 0.64
+     - 0.83
+     - 0.59
+     - 0.66
      - model against transistors, array extracted
    * - coder bench (failures, both modes)
      - 0
@@ -415,14 +415,17 @@ ideal halves), and the macro's static and switching errors after trim add little
 7.8 uA, and the largest glitch charge 10.6 fC. The failure notes record the three runs behind the
 row being out of reach.
 
-The model's area and the transistors' net area over the 28 transitions differ by up to 0.81 pV.s,
+The model's area and the transistors' net area over the 28 transitions differ by up to 0.83 pV.s,
 against transistor areas of up to 1.2 pV.s. The difference grows steadily with the code at every
 corner, from about -0.5 pV.s at the lowest codes to +0.5 to +0.8 pV.s at the highest. It follows
 the output level, which the model's fixed d_h and q_h can't express.
 
-Trim made one draw of the 30 worse (ff_hot sample 3, INL 0.139 to 0.170 LSB, DNL 0.198 to 0.223
-LSB). Over the same draws the untrimmed INL, derived from each trimmed sweep and the six halves'
-steps at mid code, ran from 0.14 to 0.40 LSB and the untrimmed DNL from 0.17 to 0.64 LSB.
+Trim made one draw of the 30 worse (tt sample 2, INL 0.190 to 0.201 LSB, while its DNL fell from
+0.205 to 0.175 LSB). Over the same draws the untrimmed INL, derived from each trimmed sweep and the
+six halves' steps at mid code, ran from 0.17 to 0.40 LSB and the untrimmed DNL from 0.18 to 0.51
+LSB. These are other draws than those of the runs before commit 06d23e4: the trim bench now solves
+the analog core's DC path without the latches and buffers, and the kit draws mismatch in instance
+order (Failures, section Latches flipping in every operating-point step).
 
 Power is 7.60 mW from avdd (iref included) and 1.26 mW from dvdd. The drivers and clock buffer
 draw 0.95 mW of that in the switch_tran block bench with every select toggling, which leaves about
@@ -461,11 +464,11 @@ is there to compare the two codings on one part and as a fallback.
      - transistors, array extracted
    * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
      - 1.03
-     - 1.94
-     - 0.90
+     - 1.93
+     - 0.91
      - transistors, array extracted
    * - excursion outside the settled band at 127/128 and back (mV, our own row of at least 2.0)
-     - 5.19 (working tree, not yet a CI run)
+     - 5.19
      - tt only
      - tt only
      - transistors, array extracted
@@ -485,10 +488,11 @@ The binary_glitch bench plays codes 127, 128 and 127 with the pin high and reads
 each falling edge, the largest excursion of v_d outside the band between its settled levels before
 and after the step. A move that runs straight from one level to the other reads 0, however large it
 is. In binary mode stage 1 moves against stages 2 to 8 there, and at tt the output leaves the band
-by 5.19 mV (working tree, not yet a CI run). With the pin tied to vss inside the macro, a planted
-fault, the same codes are coded RSD, only the stage 8 halves move, and the figure is 0.82 mV. Our
-own row asks for at least 2.0 mV at tt. Run by hand on the working tree, the bench gave 10.67 mV at
-ss_cold and 6.64 mV at ff_hot, against 1.19 and 0.84 mV with the pin tied to vss.
+by 5.19 mV (the CI run above). With the pin tied to vss inside the macro, a planted fault, the
+same codes are coded RSD, only the stage 8 halves move, and the figure is 0.82 mV (the same run's
+fault check). Our own row asks for at least 2.0 mV at tt. Run with `signoff sim` on commit 06d23e4,
+the bench gave 10.67 mV at ss_cold and 6.68 mV at ff_hot, and with the fault's patch applied to a
+copy 1.19 and 0.84 mV.
 
 In the model the two codings give the same MTPR within the RSD gain above, since both share the
 record's quantization floor. The binary ramp and excursion rows are ours and not the

@@ -273,6 +273,8 @@ DC and cost a third of each iteration, so the trim, current and agreement benche
 of the same distribution (INL of tt sample 1 went from 0.2183 to 0.0958 LSB). The clocked benches
 keep the latches. They and the agreement bench run without mismatch, so the tester's trim on the
 static core sees the same devices as their clocked netlist.
+In the CI run of commit 06d23e4 a trim draw took 21 to 40 s of CPU, against 91 to 183 s of wall
+time a draw, eight runs at a time, in a CI run of commit 1e5a15e on the same machine.
 
 ngspice's device bypass would save a quarter more, but with it the cold operating point of the
 current bench at ff_hot, 1.98 V and -40 C settled in a false state with 86.2 mA in the array
