@@ -14,19 +14,19 @@ halves, switching = parts.halves, parts.switching
 print(" ".join(f"trim_{name}={code}" for name, code in parts.trims.items()))
 
 # The clocked run goes first, in batch ngspice, so the session loads the macro only after it.
-start = blocks.cpu_seconds()
+start = bench.cpu_seconds()
 codes, judged = bench.glitch_codes()
 time, v_d, edges = bench.run_clocked(run, codes, parts.trims, "agreement_glitch")
-clocked = blocks.cpu_seconds() - start
+clocked = bench.cpu_seconds() - start
 
 # settled output at the agreement codes, through the load resistors
-start = blocks.cpu_seconds()
+start = bench.cpu_seconds()
 macro = bench.Macro(run, session)
 macro.set_conditions(run.vdd, run.temp)
 macro.set_trims(parts.trims)
 macro.levels(bench.AGREEMENT_CODES)
 transistors = np.array([macro.output_current[code] for code in bench.AGREEMENT_CODES])
-swept = blocks.cpu_seconds() - start
+swept = bench.cpu_seconds() - start
 
 predicted = model.settled(model.steering(bench.AGREEMENT_CODES), halves)
 error = (predicted - transistors) / LSB_AMPS
@@ -53,6 +53,6 @@ print(f"largest difference at step {judged[worst]}, codes {codes[judged[worst] -
 parts.cpu["clocked macro"] = clocked
 parts.cpu["macro at 33 codes"] = swept
 print("CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in parts.cpu.items())
-      + f", in all {blocks.cpu_seconds():.1f} s")
+      + f", in all {bench.cpu_seconds():.1f} s")
 print(f"dynamic_difference_pvs = {largest * 1e12:.4f}")
 print(f"error_lsb = {blocks.largest(error)[0]:.4f}")

@@ -5,7 +5,7 @@ from flexcode import bench, blocks, model, ngspice, plots
 run = bench.Run()
 parts = blocks.Blocks(run, ngspice.Session())
 halves, switching = parts.halves, parts.switching
-modelled = blocks.cpu_seconds()
+modelled = bench.cpu_seconds()
 
 print(" ".join(f"trim_{name}={code}" for name, code in parts.trims.items()))
 print("half  current_uA  delay_ps  charge_fC  up_fC  down_fC  node_fF  node_V  tester_V")
@@ -29,9 +29,9 @@ print(f"trim DACs at mid code: rsd {model.mtpr(untrimmed):.2f} dB, binary {model
 print(f"mean over the empty carriers: rsd {model.mean_mtpr_db(rsd):.2f} dB, binary {model.mean_mtpr_db(binary):.2f} dB")
 plots.spectrum(run.folder / "mtpr.png", halves, f"MTPR at {run.corner}, sample {run.seed or 'none'}")
 
-parts.cpu["model and plot"] = blocks.cpu_seconds() - modelled
+parts.cpu["model and plot"] = bench.cpu_seconds() - modelled
 print("CPU time: " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in parts.cpu.items())
-      + f", in all {blocks.cpu_seconds():.1f} s")
+      + f", in all {bench.cpu_seconds():.1f} s")
 print(f"mtpr_db = {model.mtpr_db(rsd):.3f}")
 print(f"mtpr_mean_db = {model.mean_mtpr_db(rsd):.3f}")
 print(f"rsd_gain_db = {model.mtpr_db(rsd) - model.mtpr_db(binary):.3f}")

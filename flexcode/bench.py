@@ -300,6 +300,10 @@ def static_core():
     switching = _subckt("spice/switch_core.spice", "switch_core")
     ports = core[0].split()[2:]
     ports.remove("clk")
+    # the pairs and latches keep switch_core's own net names, which holds while Xswitch connects port for port
+    wired = [line.split() for line in core if re.match(r"Xswitch\s", line)]
+    if [words[1:-1] for words in wired] != [switching[0].split()[2:]] or wired[0][-1] != "switch_core":
+        raise SystemExit("flexcode_core must hold one Xswitch that connects switch_core port for port")
     buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line)}
     kept = [line for line in core[1:-1] if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line)]
     pairs = [line for line in switching if re.match(r"Xsw_\d[ab]\s", line)]

@@ -388,9 +388,6 @@ def run_switching(run, capacitance, name="switching", minutes=10):
     return switching, levels
 
 
-cpu_seconds = bench.cpu_seconds
-
-
 class Blocks:
     """Both block simulations at the run's corner and draw, and the model's halves from them.
 
@@ -400,34 +397,34 @@ class Blocks:
 
     def __init__(self, run, session):
         self.cpu = {}
-        start = cpu_seconds()
+        start = bench.cpu_seconds()
         self.array = SourceArray(run, session)
-        self.cpu["array load"] = cpu_seconds() - start
+        self.cpu["array load"] = bench.cpu_seconds() - start
 
-        start = cpu_seconds()
+        start = bench.cpu_seconds()
         self.levels, self.tester_levels = run_levels(run)
         self.array.set_conditions(run.vdd, run.temp, self.levels)
         self.capacitance = self.array.capacitances() + wire_capacitance()
-        self.cpu["half node levels and capacitance"] = cpu_seconds() - start
+        self.cpu["half node levels and capacitance"] = bench.cpu_seconds() - start
 
-        start = cpu_seconds()
+        start = bench.cpu_seconds()
         self.switching, levels = run_switching(run, self.capacitance)
         moved = np.abs(levels - self.levels)
         if np.max(moved) > LEVEL_TOLERANCE:
             half = model.HALVES[int(np.argmax(moved))]
             raise BlockError(f"half {half} sits {np.max(moved) * 1e3:.3g} mV away from the level at which its "
                              "capacitance was read")
-        self.cpu["switching core"] = cpu_seconds() - start
+        self.cpu["switching core"] = bench.cpu_seconds() - start
 
-        start = cpu_seconds()
+        start = bench.cpu_seconds()
         self.trims, self.first, self.measured = tester_trim(self.array, self.tester_levels)
-        self.cpu["tester's trim on the array"] = cpu_seconds() - start
+        self.cpu["tester's trim on the array"] = bench.cpu_seconds() - start
 
-        start = cpu_seconds()
+        start = bench.cpu_seconds()
         self.array.set_conditions(run.vdd, run.temp, self.levels)
         self.array.set_trims(self.trims)
         self.halves = model.Halves(self.array.currents(), self.switching.relative_delay, self.switching.charge)
-        self.cpu["array at the corner"] = cpu_seconds() - start
+        self.cpu["array at the corner"] = bench.cpu_seconds() - start
 
     def untrimmed(self):
         """The halves with every trim DAC back at mid code, switching kept. The array keeps its trims."""

@@ -1,4 +1,6 @@
-from flexcode import bench
+import re
+
+from flexcode import bench, coding
 
 
 def test_static_core_holds_the_dc_path():
@@ -22,10 +24,6 @@ def test_pairs_follow_their_selects():
 
 def test_selects_follow_the_sequence_directly():
     """Each select is read from time and vstart alone, so the gates move in the first Newton iteration."""
-    import re
-
-    from flexcode import coding
-
     order = bench.sequence()
     lines = [line for line in bench.select_sources().splitlines() if line.startswith("Bsel_")]
     assert len(lines) == 16
