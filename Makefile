@@ -66,18 +66,37 @@ plots:
 clean:
 	rm -rf build
 
-# the drawn source array from its Magic script, the leaf netlists that its LVS reads, and the bias
-# and trim DAC that its bench feeds it from
+# the drawn current core from its Magic script with its ground-drop check, and the leaf netlists
+# that its LVS reads
 layout: build/layout/source_array.gds build/xschem/unit_source.spice build/xschem/half_source.spice \
-	build/layout/bias_trim.spice
+	build/layout/bias.spice build/layout/trim_dac.spice build/layout/switch_core.gds $(filter build/xschem/switch_%,$(NETLISTS))
 
-build/layout/source_array.gds: layout/source_array.tcl
+build/layout/source_array.gds: layout/source_array.tcl layout/vss_drop.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
 	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/vss_drop.py layout/source_array.tcl $@
+
+# the drawn switching core, with the kit's buf_16 and tap cells
+build/layout/switch_core.gds: layout/switch_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/switch_core.log 2>&1
+	@test -s $@ || { cat build/layout/switch_core.log; exit 1; }
 
 # xschem leaves the top cell's .subckt and .ends lines commented out
-build/layout/bias_trim.spice: build/xschem/bias.spice build/xschem/trim_dac.spice
+build/layout/bias.spice build/layout/trim_dac.spice: build/layout/%.spice: build/xschem/%.spice
 	@mkdir -p build/layout
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+# The switching core's bench includes the array's extraction as a plain subcircuit, because benches
+# share no results. The rule stays out of make layout, since signoff extract refuses a layout that
+# fails LVS and a layout fault's build must succeed for the lvs check to catch it.
+all: build/extracted/source_array.spice
+
+build/extracted/source_array.spice: build/layout/source_array.gds spice/source_array.spice signoff/source_array.toml \
+	build/layout/bias.spice build/layout/trim_dac.spice $(NETLISTS)
+	@rm -f $@
+	signoff extract signoff/source_array.toml source_array --out build/signoff/extract.source_array
+	@test -s $@

@@ -1,6 +1,4 @@
-FlexCode drawn source array with the bias and the trim DACs at mid code, half nodes held at 0.8 V
-
-.include $ROOT/build/layout/bias_trim.spice
+FlexCode drawn current core with its bias and trim DACs at mid code, half nodes held at 0.8 V
 
 Vavdd avdd 0 {vdd}
 Vbit_on bit_on 0 {vdd}
@@ -25,16 +23,9 @@ Vs_h7b half h7b 0
 Vs_h8a half h8a 0
 Vs_h8b half h8b 0
 
-Xbias iref vb vcas avdd 0 bias
-Xarray vb vcas h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b 0 source_array
-
 * trim DACs at code 16
-Xtrim_1a bit_on 0 0 0 0 vb vcas h1a avdd 0 trim_dac
-Xtrim_1b bit_on 0 0 0 0 vb vcas h1b avdd 0 trim_dac
-Xtrim_2a bit_on 0 0 0 0 vb vcas h2a avdd 0 trim_dac
-Xtrim_2b bit_on 0 0 0 0 vb vcas h2b avdd 0 trim_dac
-Xtrim_3a bit_on 0 0 0 0 vb vcas h3a avdd 0 trim_dac
-Xtrim_3b bit_on 0 0 0 0 vb vcas h3b avdd 0 trim_dac
+Xarray iref bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0
++ h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b avdd 0 source_array
 
 .control
 op
@@ -42,9 +33,8 @@ let h1a_ua = i(vs_h1a) * 1e6
 let h1b_ua = i(vs_h1b) * 1e6
 let h8a_ua = i(vs_h8a) * 1e6
 let h8b_ua = i(vs_h8b) * 1e6
-let vb_v = v(vb)
-let vcas_v = v(vcas)
-print h1a_ua h1b_ua h8a_ua h8b_ua vb_v vcas_v
+let iref_v = v(iref)
+print h1a_ua h1b_ua h8a_ua h8b_ua iref_v
 let current_ma = (i(vs_h1a) + i(vs_h1b) + i(vs_h2a) + i(vs_h2b) + i(vs_h3a) + i(vs_h3b) + i(vs_h4a) + i(vs_h4b) + i(vs_h5a) + i(vs_h5b) + i(vs_h6a) + i(vs_h6b) + i(vs_h7a) + i(vs_h7b) + i(vs_h8a) + i(vs_h8b)) * 1e3
 print current_ma
 .endc

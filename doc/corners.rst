@@ -67,10 +67,13 @@ case was added to the rows.
 Bias, array and trim DACs
 -------------------------
 
-The margins are the smallest drain-source voltage above saturation over the units, the stage 8
-half sources and the bias reference. The budget is 0.1 V for both source and cascode. The trim
+The current core is drawn as one cell, so array_dc simulates its extraction: the eight reference
+units inside the array, the rest of the bias and the six trim DACs at mid code, every half's drain at
+0.8 V. The margins are the smallest drain-source voltage above saturation over the units, the stage 8
+half sources and the bias reference units. The budget is 0.1 V for both source and cascode. The trim
 steps are in units of the nominal u/8, over the five steps where a bit turns on and every lower
-bit turns off.
+bit turns off. Because the core's vcas is inside the cell, the bench measures the trim steps on
+separate trim DAC schematics fed from a schematic copy of the bias on the core's own iref line.
 
 .. list-table::
    :header-rows: 1
@@ -82,60 +85,103 @@ bit turns off.
      - iref pin (V)
      - trim steps (u/8)
    * - tt
-     - 0.173
-     - 0.281
-     - 3.999
+     - 0.172
+     - 0.282
+     - 3.985
      - 0.761
      - 0.98 to 1.03
    * - ss_cold
      - 0.145
      - 0.408
-     - 4.000
+     - 3.984
      - 0.804
-     - 0.90 to 1.16
+     - 0.90 to 1.15
    * - ff_hot
-     - 0.202
+     - 0.201
      - 0.144
-     - 3.998
+     - 3.986
      - 0.718
      - 0.90 to 1.14
    * - ff_lowv_hot
-     - 0.184
+     - 0.183
      - 0.163
-     - 3.998
+     - 3.986
      - 0.718
      - 0.90 to 1.13
    * - ss_lowv_hot
      - 0.194
      - 0.178
-     - 3.997
+     - 3.985
      - 0.755
      - 0.96 to 1.14
    * - ss_cold_lowrc
      - 0.145
      - 0.408
-     - 4.000
+     - 3.984
      - 0.804
-     - 0.90 to 1.16
+     - 0.90 to 1.15
    * - ff_hot_highrc
-     - 0.202
+     - 0.201
      - 0.144
-     - 3.998
+     - 3.986
      - 0.718
      - 0.90 to 1.14
    * - ff_cold
      - 0.151
      - 0.376
-     - 4.001
+     - 3.985
      - 0.768
-     - 0.81 to 1.04
+     - 0.80 to 1.03
 
 The smallest cascode margin belongs to the bias reference cascode, whose drain sits on vb. The
 array's own cascodes keep at least 0.22 V everywhere. The res and cap crossings give the same
 figures as their main corners, because no resistor sets a level in these blocks any more. At ff_cold
-the steps where bit 3 or bit 4 turns on (codes 7 to 8 and 15 to 16) are 0.81 of a nominal step. The
+the steps where bit 3 or bit 4 turns on (codes 7 to 8 and 15 to 16) are 0.80 of a nominal step. The
 tester trims at 27 C and measures the steps it relies on, so this only moves the held codes'
 currents with temperature, which the array current and INL rows cover at the corners.
+
+The array figures above come from `signoff sim benches/crossings.toml array_dc --corner` with all
+eight corners, run on the drawn current core of this step.
+
+Ground drop of the current core
+-------------------------------
+
+The extraction holds capacitance only, so no bench sees the resistance of the vss straps (design
+review, item R28). layout/vss_drop.py, which `make layout` runs after drawing the core, builds the
+resistor network of the drawn vss return (the metal1 strap of every row, 1.31 um wide, the two 3 um
+metal2 spines fed along their whole length, and the via fields up to a metal5 plate over the array)
+with the sheet and via resistances of Magic's sky130A tech file, puts each unit's 15.625 uA on its
+tap, and solves for every tap's rise above the metal5 plate's bottom edge, where the analog core will
+join the macro's ground. With a gm/Id of about 10.5 /V, each millivolt costs about 1 % of a unit's
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - drawn core
+     - limit
+   * - peak drop at full current (mV)
+     - 0.621
+     - 1.5
+   * - mean drop of the array's units (mV)
+     - 0.500
+     -
+   * - mean drop of the eight reference units (mV)
+     - 0.443
+     - within 0.2 of the array's
+   * - full-scale error from the reference units' shift
+     - -0.060 %
+     -
+   * - worst half error from its mean drop (LSB)
+     - 0.0012 (halves 1a and 1b)
+     -
+
+The reference units sit 0.057 mV lower than the array's mean, so the array carries 0.06 % less than
+the mirror ratio asks, and the trimmed halves' own mean drops move their currents by at most
+0.005 % against the array's mean.
+Both are far inside the array current row and the INL budget, and the figures hold for a ground that
+is fed at the plate's bottom edge.
 
 Switch drivers and pairs
 ------------------------

@@ -258,14 +258,16 @@ clean clone with an empty HOME) of commit 06d23e4, which ended SIGNOFF PASS on b
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
 1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
 each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
-corner. The source column says what each figure was simulated on. Only the source array is drawn
-so far, and it is extracted with capacitance only. "Transistors, array extracted" is the whole macro
-with that extraction in place of the array's schematic, and every other block (bias, trim DACs,
-switch drivers and pairs, select and clock buffers, output loads) as a transistor schematic with
-estimated wire loads. The coder runs in d_cosim there, except in the power bench, which takes the
-flow's routed netlist of kit cells without wire capacitance. "Model" is the error model fed by the
-extracted array with the bias and trim DAC schematics, at the draw of the row, and by the switching
-core's schematic, at the same corner. The coder rows come from its RTL in Icarus and from the
+corner. The source column says what each figure was simulated on. Both analog cores are drawn and
+extracted with capacitance only: the current core (source_array: the bias with its reference units
+inside the array, the array and the six trim DACs) and the switching core (switch_core: the clock
+buffer, the sixteen latch drivers and the sixteen switch pairs). "Transistors, cores extracted" is
+the whole macro with both extractions in place of their schematics, the select buffers and output
+loads as transistor schematics, and estimated wire loads only between the two cores and from the
+switching core's output pins to the loads, until the analog core is assembled. The coder runs in
+d_cosim there, except in the power bench, which takes the flow's routed netlist of kit cells without
+wire capacitance. "Model" is the error model fed by the extracted current core, at the draw of the
+row, and by the extracted switching core, at the same corner. The coder rows come from its RTL in Icarus and from the
 routed netlist in OpenROAD and OpenSTA.
 
 .. list-table::
@@ -283,91 +285,91 @@ routed netlist in OpenROAD and OpenSTA.
      - 0.027
      - tt only
      - tt only
-     - transistors, array extracted
+     - transistors, cores extracted
    * - sine tracking, 48 samples (LSB)
      - at most 1
      - 0.057
      - 0.058
      - 0.107
-     - transistors, array extracted
+     - transistors, cores extracted
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
      - 0.201
      - 0.223
      - 0.224
-     - transistors, array extracted
+     - transistors, cores extracted
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
      - 0.211
      - 0.243
      - 0.189
-     - transistors, array extracted
+     - transistors, cores extracted
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
      - 3.998 to 4.003
      - 3.997 to 4.002
      - 4.003 to 4.008
-     - transistors, array extracted, without its vss strap resistance (see below)
+     - transistors, cores extracted, vss strap drop calculated apart (see below)
    * - full-scale settling (ns)
      - at most 8
      - 1.14
      - 1.44
      - 0.97
-     - transistors, array extracted
+     - transistors, cores extracted
    * - clock to output, full-scale step (ns)
      - none
      - 0.47
      - 0.66
      - 0.39
-     - transistors, array extracted
+     - transistors, cores extracted
    * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
      - 1.18
      - 1.95
      - 1.11
-     - transistors, array extracted
+     - transistors, cores extracted
    * - binary 127/128 and back, excursion outside the settled band (mV, our own row)
      - at least 2.0
      - 5.19
      - tt only
      - tt only
-     - transistors, array extracted
+     - transistors, cores extracted
    * - power, coder included (mW)
      - at most 20
      - 8.86
      - tt only
      - tt only
-     - transistors, array extracted, coder as routed kit cells
+     - transistors, cores extracted, coder as routed kit cells
    * - MTPR at the worst empty carrier, lowest of 10 draws (dB)
      - at least 38
      - 43.39
      - 43.32
      - 43.40
-     - model fed by the extracted array and the switching core's schematic
+     - model fed by both extracted cores
    * - MTPR over the mean of the empty carriers, lowest of 10 draws (dB)
      - none
      - 44.69
      - 44.60
      - 44.72
-     - model fed by the extracted array and the switching core's schematic
+     - model fed by both extracted cores
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
      - -0.21
      - 0.04
      - -0.35
-     - model fed by the extracted array and the switching core's schematic
+     - model fed by both extracted cores
    * - model agreement, 33 codes, no mismatch (LSB)
      - at most 0.25
      - 0.0011
      - 0.0015
      - 0.0010
-     - model against transistors, array extracted
+     - model against transistors, cores extracted
    * - model against transistors, largest area difference over 28 transitions (pV.s)
      - none
      - 0.83
      - 0.59
      - 0.66
-     - model against transistors, array extracted
+     - model against transistors, cores extracted
    * - coder bench (failures, both modes)
      - 0
      - 0
@@ -399,14 +401,11 @@ routed netlist in OpenROAD and OpenSTA.
      - no corners
      - routed netlist
 
-The array current figures leave out the array's ground return. The extraction is capacitance only,
-so the array's vss straps (metal1 row straps and metal2 spines) have no resistance in any bench, and
-no bench sees their IR drop. Each millivolt of ground rise costs about 1 % of a unit's current, and
-the design review calculated from the drawn geometry that the unit sources sit 2 to 23 mV above the
-array's vss pin, depending on where the spines are fed. Against a reference outside the array that
-would lower the full-scale current by 12 to 19 %, past the 4 % row (Design review, item R28). The
-figures stay without that drop until the drawn current core, with its spines fed along their length
-and the bias's reference units inside the array, answers it.
+The array current figures leave out the resistance of the vss return, because the extraction is
+capacitance only. It is calculated apart from the drawn straps instead (doc/corners.rst, ground drop
+of the current core): the peak drop at full current is 0.621 mV against a design limit of 1.5 mV,
+and the reference units' mean drop sits 0.057 mV below the array's, which lowers the full-scale
+current by 0.06 %. The worst half error it gives is 0.0012 LSB (Design review, item R28).
 
 The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.35 to 0.59 dB,
 because both codings sit on the same quantization floor (43.66 dB at the worst empty carrier with
@@ -461,22 +460,22 @@ is there to compare the two codings on one part and as a fallback.
      - 0.025
      - tt only
      - tt only
-     - transistors, array extracted
+     - transistors, cores extracted
    * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
      - 1.03
      - 1.93
      - 0.91
-     - transistors, array extracted
+     - transistors, cores extracted
    * - excursion outside the settled band at 127/128 and back (mV, our own row of at least 2.0)
      - 5.19
      - tt only
      - tt only
-     - transistors, array extracted
+     - transistors, cores extracted
    * - MTPR at the worst empty carrier, the same 10 draws as RSD (dB)
      - 43.26 to 43.70
      - 42.95 to 43.48
      - 43.01 to 43.75
-     - model fed by the extracted array and the switching core's schematic
+     - model fed by both extracted cores
 
 On transistors binary mode costs little in glitch impulse. Its heaviest steps move every half
 (127/128) or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas stay at or below

@@ -341,3 +341,90 @@ the levels first, the capacitance is read there, and the full switching run must
 levels within 0.1 mV. Half 1a's node went from 623.0 to 610.9 fF at tt and from 605.5 to 582.3 fF
 at ff_hot, q_h moved by at most 0.055 fC, either way, and MTPR was unchanged to three decimals on
 two draws at each corner. A model draw costs about 2.6 s more.
+
+Bias contacts drawn on no layer
+-------------------------------
+The first cut of the current core's bias row painted every finger contact as the layer nc, which
+Magic's sky130A tech file does not have. Magic printed only "Unrecognized layer" and drew none of
+them. The script now paints ndc and pdc.
+
+Trim DAC switches out of tap reach
+----------------------------------
+The trim DACs' switch NMOS sat between two wide n-wells, so Magic's latch-up rule (LU.2) found no
+p-tap within reach. Each switch slice now carries its own substrate tap. KLayout then flagged a
+narrow p+ implant strip between that tap and the vcas-well PMOS (psdm.2, 30 places), so the tap was
+shortened and moved 0.2 um away.
+
+Via enclosures in the bias row
+------------------------------
+Several via1 in the bias row had less metal1 and metal2 around them than the rules ask, and the via1
+on the 0.4 um bias straps were too narrow. The pads were enlarged and the wire ends extended.
+
+Switching core's first DRC run
+------------------------------
+The first build of the drawn switching core failed Magic's rules in three ways. Metal strips ended at
+the centre of their via1 or via2 and lacked the 0.03 or 0.045 um overlap along the strip, so stubs
+now start 0.03 um past the via and the clock tree's verticals run 0.2 um past each level. The poly
+bar under the gate contacts overlapped them by 0.065 um against licon.8a's 0.08, so the bar is 0.34
+um wide. The nwell missed the nwell tap row's 0.18 um enclosure at the core's two ends and now runs
+0.3 um past both.
+
+Array extraction in make layout broke the layout faults
+-------------------------------------------------------
+The switching core's bench includes the array's extraction, written by `signoff extract`. That
+command exits 1 and writes nothing when LVS does not match, so with the rule in `make layout` every
+layout fault's build failed, which signoff counts as no catch. The rule hangs on `make all` instead,
+and the layout faults' builds draw the cells alone.
+
+switch_tran on the extraction
+-----------------------------
+The bench probed the latches' clkb as xcore.xdrv_1a.clkb, a name that only the schematic has. The
+flat extraction calls that net xdrv_1a_clkb, so the bench probes that. Its half nodes also carried
+the old estimates (200 fF on stage 1, 20 to 40 fF elsewhere), while the array's extraction gives
+602 to 612 fF on a stage 1 half. The stand-ins are now measured by an AC run of the extracted array
+at tt with the node at 1.05 V, plus the bus estimate (665 down to 80 fF).
+
+Model levels read while a faulty latch settled
+----------------------------------------------
+The model reads the half nodes' levels from a short run and requires the full switching run to give
+them within 0.1 mV. With the stage 2 drivers clocked through an inverter (the planted fault), those
+latches hold while clk is low, have no defined state in the operating point, and resolve on the first
+rising edge. On the extracted switching core, half 2b was still settling 2.5 to 3 ns after that edge,
+and the two runs, which carry different node capacitance, read it 0.18 mV apart, so 16 of the fault's
+30 model runs stopped with an error instead of failing MTPR. Both runs now read the levels at the end of the idle first clock-high phase,
+4.5 to 5 ns after the edge, and the fault gives an MTPR of 22.1 dB on three draws at tt.
+
+Tall driver rows out of tap reach
+---------------------------------
+Raising the switching core's PMOS row to 16 um for the larger latch devices put the PMOS diffusion at
+the channel edge about 16.5 um from the n-tap on the dvdd rail, past the 15 um of LU.3 (420 errors in
+Magic). A second n-tap row now runs on the channel side of the PMOS row, under the extended nwell and
+joined to the dvdd straps at both ends. It costs about 0.9 um of height in the same 24.5 um slots.
+
+Clock to switch on the drawn switching core
+-------------------------------------------
+On the schematic with estimated wires, switch_tran read a skew of 9.1 ps and a clock-to-switch time
+of 0.516 ns at ss_cold. The first extraction read 23.6 ps and 0.746 ns against our own budgets of
+20 ps and 0.6 ns. The clock tree adds about 87 ps (clk_drv carries 177 fF of wire against the 40 fF
+estimate) and the drivers' inner wiring about 125 ps, most of it on the latch nodes q and qb, which
+coupled to nets moving the other way. The large stage 1 driver crossed about 21 ps ahead of the
+small ones, which set the skew. Three attempts followed, each read by switch_tran at ss_cold on the
+extracted core.
+
+1. The driver channel's track order was changed so that q sits beside the static d and db tracks,
+   away from qb and clk. Its coupling to qb fell from 2.09 to 1.16 fF and clk_drv's wire from 177 to
+   165 fF. Skew 23.4 ps, clock to switch 0.739 ns.
+2. The latch devices, the clkb inverter and the inverters after the latch were sized for the
+   extracted wiring (the small driver kept at 0.8 of the large one), drawn in taller rows. Skew
+   17.7 ps, which meets its budget, and clock to switch 0.718 ns, with the gates crossing at 0.996
+   of the supply and the latch closing 0.289 ns after the rising edge at ff_hot (budget 0.3 ns). The
+   larger clock-side gates put clk_drv back at 177 fF, so the buffer lost 13 to 15 ps of the gain.
+3. Scaling the latch's data devices three times and its clocked PMOS twice, tried on a copy of the
+   extracted netlist, read 0.688 ns, since clk_drv slowed again by as much as the latch gained.
+   Speeding only the clkb side (the clkb inverter, the n-side latch and the PMOS after it) flipped the
+   gate crossing low (0.005 V on half 2a), because the falling gate then led the rising one.
+
+With every driver's inner wiring removed from the extraction, the same deck still read 0.587 ns, and
+the H tree's 192.3 um path is close to the shortest that reaches sixteen latches 24.5 um apart along
+a 399 um row with equal length. So 0.6 ns is out of reach with one buf_16 driving the latches' own
+clock inputs. The row stays pending at 0.718 ns, the second attempt, which is the one drawn.

@@ -279,42 +279,74 @@ def trim_sources():
     return "\n".join(lines)
 
 
-def _subckt(path, name):
-    """Statements of one subcircuit of a project file, continuation lines joined."""
-    text = (ROOT / path).read_text()
-    body = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends {name}\b", text)
+def _statements(text, name, where):
+    """Statements of one subcircuit in a netlist text, continuation lines joined."""
+    body = re.search(rf"(?msi)^\.subckt {name}\b.*?^\.ends\b", text)
     if not body:
-        raise SystemExit(f"{path} has no {name} subcircuit")
+        raise SystemExit(f"{where} has no {name} subcircuit")
     return re.sub(r"\n\+", " ", body[0]).splitlines()
 
 
-def static_core():
-    """The analog core's DC path as a subcircuit flexcode_static for operating points: bias, array, trim
-    DACs, loads and wires from flexcode_core, the switch pairs from switch_core, and each pair's gates at
-    the rails that its open latch gives (gp follows the select, gn its complement).
+def _subckt(path, name):
+    """Statements of one subcircuit of a project file."""
+    return _statements((ROOT / path).read_text(), name, path)
+
+
+def _instance(line):
+    """Name, nets and model of a subcircuit or device instance line."""
+    words = line.split()
+    count = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return words[0], words[1:count - 1], words[count - 1]
+
+
+HALF_NET = re.compile(r"h\d[ab]")
+
+
+def switch_pairs(switching):
+    """The switch pairs of a switch_core subcircuit, as its statements give them: the instances of the
+    pair cells in its schematic, or in its extraction the devices that touch a half node. Either way
+    each pair's gates are the nets gp1a, gn1a ... that the layout labels with the schematic's names."""
+    pairs = []
+    for line in switching[1:-1]:
+        if not re.match(r"[xXmM]", line):
+            continue
+        name, nets, model = _instance(line)
+        if any(HALF_NET.fullmatch(net) for net in nets):
+            pairs.append((name, nets, model, line))
+    halves = {net for _, nets, _, _ in pairs for net in nets if HALF_NET.fullmatch(net)}
+    gates = {net for _, nets, _, _ in pairs for net in nets if re.fullmatch(r"g[pn]\d[ab]", net)}
+    if len(halves) != 16 or len(gates) != 32:
+        raise SystemExit(f"switch_core has pairs on {len(halves)} half nodes with {len(gates)} labelled gates, "
+                         "not 16 and 32")
+    return pairs
+
+
+def static_core(netlist):
+    """The analog core's DC path as a subcircuit flexcode_static for operating points: the array, loads and
+    wires from flexcode_core, the switch pairs from the switch_core that signoff supplies (drawn or not),
+    and each pair's gates at the rails that its open latch gives (gp follows the select, gn its complement).
 
     A latch that flips inside one operating-point step costs the solver about ten Newton iterations a
     code, and at skewed corners the step is cut back again and again, so the select buffers, clock
-    buffer and latches are left out. They carry no current at DC, and the clocked benches keep them."""
+    buffer and latches are left out. They carry no current at DC, and the clocked benches keep them.
+    The extraction's capacitors are left out too: they carry no current at DC either."""
     core = _subckt("spice/flexcode.spice", "flexcode_core")
-    switching = _subckt("spice/switch_core.spice", "switch_core")
+    switching = _statements(Path(netlist).read_text(), "switch_core", "the sign-off netlist")
     ports = core[0].split()[2:]
     ports.remove("clk")
-    # the pairs and latches keep switch_core's own net names, which holds while Xswitch connects port for port
+    # the pairs keep switch_core's own net names, which holds while Xswitch connects port for port
     wired = [line.split() for line in core if re.match(r"Xswitch\s", line)]
     if [words[1:-1] for words in wired] != [switching[0].split()[2:]] or wired[0][-1] != "switch_core":
         raise SystemExit("flexcode_core must hold one Xswitch that connects switch_core port for port")
     buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line)}
     kept = [line for line in core[1:-1] if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line)]
-    pairs = [line for line in switching if re.match(r"Xsw_\d[ab]\s", line)]
+    pairs = [f"Xpair_{name[1:]} {line.split(None, 1)[1]}" for name, _, _, line in switch_pairs(switching)]
     gates = []
-    for line in switching:
-        if re.match(r"Xdrv_\d[ab]\s", line):
-            name, data, _, gp, gn = line.split()[:5]
-            select = buffered[data]
-            gates += [f"Bgp_{name[5:]} {gp} vss V = v({select})", f"Bgn_{name[5:]} {gn} vss V = v(dvdd) - v({select})"]
-    if len(pairs) != 16 or len(gates) != 32:
-        raise SystemExit(f"the static core found {len(pairs)} switch pairs and {len(gates) // 2} latches, not 16")
+    for stage in range(1, STAGES + 1):
+        for side in "ab":
+            select = buffered[f"d{stage}{side}"]
+            gates += [f"Bgp_{stage}{side} gp{stage}{side} vss V = v({select})",
+                      f"Bgn_{stage}{side} gn{stage}{side} vss V = v(dvdd) - v({select})"]
     return "\n".join([f".subckt flexcode_static {' '.join(ports)}", *kept, *pairs, *gates, ".ends flexcode_static"])
 
 
@@ -327,7 +359,7 @@ def op_deck(run):
         f".param vdd={trim.TESTER_VDD:g}",
         f".include {run.netlist}",
         project_text(ROOT / "spice/flexcode.spice", run.folder),
-        static_core(),
+        static_core(run.netlist),
         project_text(ROOT / "benches/harness_op.spice", run.folder),
         select_sources(),
         trim_sources(),

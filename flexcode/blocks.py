@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
@@ -29,9 +30,11 @@ SWITCH_SETTLE = 0.5e-9
 SWITCH_STEP = 1e-9
 
 # The half nodes' levels at the corner and at the tester's conditions come from short transients that
-# read them after the first rising clock edge, not from an operating point, because a latch that holds
-# while clk is low (one of the planted faults) has no defined state in an operating point with clk low.
-LEVEL_STOP = 3e-9
+# read them at the end of the idle first clock-high phase, not from an operating point, because a latch
+# that holds while clk is low (one of the planted faults) has no defined state in an operating point with
+# clk low. Such a latch resolves after the first rising edge, and on the extracted switching core its
+# half node was still 0.18 mV from its level 2.5 to 3 ns after that edge.
+LEVEL_STOP = 5e-9
 
 
 class BlockError(RuntimeError):
@@ -78,7 +81,8 @@ def wire_capacitance():
 # source array with its bias and trim DACs
 
 def array_deck(run):
-    """Bias, array and trim DACs as the macro instances them, each half's drain held by its own source."""
+    """The current core (array, bias and trim DACs) as the macro instances it, each half's drain held by
+    its own source."""
     holds = [f"Vhold_{half} h{half} 0 dc 0 ac 0" for half in model.HALVES]
     bits = [f"Vtrim_{name}{bit} trim_{name}{bit} 0 dc {{vdd*{(trim.TRIM_MID >> bit) & 1}}}"
             for name in trim.TRIMMED for bit in range(trim.TRIM_BITS)]
@@ -90,7 +94,7 @@ def array_deck(run):
         f".include {run.netlist}",
         "Vavdd avdd 0 {vdd}",
         "Iref avdd iref 125u",
-        *core_lines(r"X(bias|array|trim_\d[ab])\s"),
+        *core_lines(r"Xarray\s"),
         *bits,
         *holds,
         ".end",
@@ -199,19 +203,31 @@ LOADS = tuple(f"@r.xload_{side}{index}.rbody[i]" for side in "pn" for index in r
 SENSES = tuple(f"v.xswitch.vsense_{side}{half}#branch" for half in model.HALVES for side in "pn")
 
 
-def sensed(text):
-    """The switching core with a 0 V source between each switch pair and each output, so every half's
-    current can be read. The sources draw no mismatch."""
-    def insert(match):
-        half = match[2]
-        return (f"{match[1]} sp_{half} sn_{half} {match[3]}\n"
-                f"Vsense_p{half} sp_{half} outp 0\n"
-                f"Vsense_n{half} sn_{half} outn 0")
-
-    text, count = re.subn(r"(?m)^(Xsw_(\d[ab]) gp\S+ gn\S+ h\S+) outp outn (vss switch_pair_\d)\s*$", insert, text)
-    if count != len(model.HALVES):
-        raise BlockError(f"found {count} switch pairs on outp and outn in the switching core, not 16")
-    return text
+def sensed(netlist):
+    """The switch_core that signoff supplies (its extraction, or its schematic), copied as
+    switch_core_sensed with a 0 V source between each half's pair and each output, so every half's
+    current can be read. In the extraction a pair is its devices on the half node, and the wiring's
+    capacitance on outp and outn stays on the outputs. The sources draw no mismatch."""
+    switching = bench._statements(Path(netlist).read_text(), "switch_core", "the sign-off netlist")
+    moved = {}
+    body = []
+    for line in switching[1:-1]:
+        if re.match(r"[xXmM]", line):
+            name, nets, _ = bench._instance(line)
+            halves = [net for net in nets if bench.HALF_NET.fullmatch(net)]
+            if halves and {"outp", "outn"} & set(nets):
+                half = halves[0][1:]
+                renamed = [f"s{net[-1]}_{half}" if net in ("outp", "outn") else net for net in nets]
+                for net in set(nets) & {"outp", "outn"}:
+                    moved.setdefault(half, set()).add(net)
+                words = line.split()
+                line = " ".join([name, *renamed, *words[len(nets) + 1:]])
+        body.append(line)
+    if sorted(moved) != sorted(model.HALVES) or any(found != {"outp", "outn"} for found in moved.values()):
+        raise BlockError(f"switch_core reaches outp and outn from halves {sorted(moved)}, not from all 16")
+    senses = [f"Vsense_{side}{half} s{side}_{half} out{side} 0" for half in model.HALVES for side in "pn"]
+    header = switching[0].split()
+    return "\n".join([" ".join([header[0], "switch_core_sensed", *header[2:]]), *body, *senses, ".ends switch_core_sensed"])
 
 
 def _pwl(points):
@@ -264,7 +280,7 @@ def switching_deck(run, capacitance, name="switching", levels_only=False):
         f"* FlexCode switching core at {run.corner}",
         f".include {run.header}",
         f".include {run.netlist}",
-        sensed(bench.project_text(bench.ROOT / "spice/switch_core.spice", run.folder)),
+        sensed(run.netlist),
         "Vavdd avdd 0 {vdd}",
         "Vdvdd dvdd 0 {vdd}",
         "Vbench bench 0 {vdd}",
@@ -272,7 +288,7 @@ def switching_deck(run, capacitance, name="switching", levels_only=False):
         "Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4",
         *sources,
         *core_lines(r"Xbuf_[ab]\d\s"),
-        *core_lines(r"Xswitch\s"),
+        *[re.sub(r"\bswitch_core$", "switch_core_sensed", line) for line in core_lines(r"Xswitch\s")],
         *halves,
         *nodes,
         *core_lines(r"(Xload_[pn]\d|Cwire_out[pn])\s"),

@@ -1,7 +1,6 @@
 * FlexCode macro: the analog core, and the whole macro with its coder
 
 .include coder.spice
-.include switch_core.spice
 
 .subckt flexcode_core sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
 + sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 clk
@@ -34,15 +33,11 @@ Xswitch d1a d1b d2a d2b d3a d3b d4a d4b
 + h1a h1b h2a h2b h3a h3b h4a h4b
 + h5a h5b h6a h6b h7a h7b h8a h8b outp outn dvdd vss switch_core
 
-* bias, array and trim DACs
-Xbias iref vb vcas avdd vss bias
-Xarray vb vcas h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b vss source_array
-Xtrim_1a trim_1a4 trim_1a3 trim_1a2 trim_1a1 trim_1a0 vb vcas h1a avdd vss trim_dac
-Xtrim_1b trim_1b4 trim_1b3 trim_1b2 trim_1b1 trim_1b0 vb vcas h1b avdd vss trim_dac
-Xtrim_2a trim_2a4 trim_2a3 trim_2a2 trim_2a1 trim_2a0 vb vcas h2a avdd vss trim_dac
-Xtrim_2b trim_2b4 trim_2b3 trim_2b2 trim_2b1 trim_2b0 vb vcas h2b avdd vss trim_dac
-Xtrim_3a trim_3a4 trim_3a3 trim_3a2 trim_3a1 trim_3a0 vb vcas h3a avdd vss trim_dac
-Xtrim_3b trim_3b4 trim_3b3 trim_3b2 trim_3b1 trim_3b0 vb vcas h3b avdd vss trim_dac
+* current core: bias, array and trim DACs
+Xarray iref trim_1a4 trim_1a3 trim_1a2 trim_1a1 trim_1a0 trim_1b4 trim_1b3 trim_1b2 trim_1b1 trim_1b0
++ trim_2a4 trim_2a3 trim_2a2 trim_2a1 trim_2a0 trim_2b4 trim_2b3 trim_2b2 trim_2b1 trim_2b0
++ trim_3a4 trim_3a3 trim_3a2 trim_3a1 trim_3a0 trim_3b4 trim_3b3 trim_3b2 trim_3b1 trim_3b0
++ h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b avdd vss source_array
 
 * output loads, four 200 ohm res_high_po in parallel on each side (5.73 um wide, 1 mA each at full scale)
 Xload_p1 avdd outp vss sky130_fd_pr__res_high_po W=5.73 L=2.24
@@ -54,11 +49,12 @@ Xload_n2 avdd outn vss sky130_fd_pr__res_high_po W=5.73 L=2.24
 Xload_n3 avdd outn vss sky130_fd_pr__res_high_po W=5.73 L=2.24
 Xload_n4 avdd outn vss sky130_fd_pr__res_high_po W=5.73 L=2.24
 
-* Estimated wire loads. The output buses run past all sixteen pairs, and the half buses from the
-* array edge to the pairs grow with the stage's switch width. The array's own wiring, vb and vcas
-* straps and drain tracks included, comes with its extracted netlist.
-Cwire_outp outp vss 250f
-Cwire_outn outn vss 250f
+* Estimated wire loads between the drawn blocks, until the core is assembled: the outputs from the
+* end of the switching core's buses to the loads, and the half buses from the array's edge to the
+* pairs, which grow with the stage's switch width. The wiring inside the array and inside the
+* switching core comes with their extracted netlists.
+Cwire_outp outp vss 50f
+Cwire_outn outn vss 50f
 Cwire_h1a h1a vss 60f
 Cwire_h1b h1b vss 60f
 Cwire_h2a h2a vss 40f

@@ -5,7 +5,7 @@
 + h1a h1b h2a h2b h3a h3b h4a h4b
 + h5a h5b h6a h6b h7a h7b h8a h8b outp outn dvdd vss
 
-* clock to the sixteen latches, from one node so the tree adds no skew
+* clock buffer, into the balanced tree to the sixteen latches
 Xbuf_clk clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
 
 * latches, the large one for stage 1
@@ -44,10 +44,4 @@ Xsw_7b gp7b gn7b h7b outp outn vss switch_pair_7
 Xsw_8a gp8a gn8a h8a outp outn vss switch_pair_8
 Xsw_8b gp8b gn8b h8b outp outn vss switch_pair_8
 
-* estimated wires inside the core
-Cwire_clk clk_drv vss 40f
-Cwire_gp1a gp1a vss 10f
-Cwire_gn1a gn1a vss 10f
-Cwire_gp1b gp1b vss 10f
-Cwire_gn1b gn1b vss 10f
 .ends switch_core

@@ -3,15 +3,18 @@ import sys
 from pathlib import Path
 from types import SimpleNamespace
 
+import pytest
+
 from flexcode import bench, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_glitch_deck_matches_its_generator():
-    made = subprocess.run([sys.executable, "benches/make_glitch.py"], cwd=ROOT, capture_output=True, text=True,
+@pytest.mark.parametrize("deck", ["glitch", "core"])
+def test_deck_matches_its_generator(deck):
+    made = subprocess.run([sys.executable, f"benches/make_{deck}.py"], cwd=ROOT, capture_output=True, text=True,
                           env={"PYTHONPATH": str(ROOT)}, check=True).stdout
-    assert (ROOT / "benches/glitch.sp").read_text() == made
+    assert (ROOT / f"benches/{deck}.sp").read_text() == made
 
 
 def control_lines(text):

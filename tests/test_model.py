@@ -299,19 +299,36 @@ def test_halves_cross_with_the_outputs_held_then_the_output_steps():
     assert np.allclose(np.diff(rises), blocks.SWITCH_CYCLE) and rises[0] > blocks.SWITCH_FIRST_RISE
 
 
-def test_sense_sources_go_on_every_pair():
+def test_sense_sources_go_on_every_pair(tmp_path):
+    netlist = tmp_path / "cells.spice"
     text = (bench.ROOT / "spice" / "switch_core.spice").read_text()
-    sensed = blocks.sensed(text)
+    netlist.write_text(text)
+    sensed = blocks.sensed(netlist)
+    assert sensed.startswith(".subckt switch_core_sensed d1a d1b")
+    assert "Xsw_4a gp4a gn4a h4a sp_4a sn_4a vss switch_pair_4" in sensed
     for half in model.HALVES:
         assert f"Vsense_p{half} sp_{half} outp 0" in sensed
         assert f"Vsense_n{half} sn_{half} outn 0" in sensed
+    netlist.write_text(text.replace("Xsw_3b gp3b gn3b h3b outp outn", "Xsw_3b gp3b gn3b h3b outp outp"))
     with pytest.raises(blocks.BlockError):
-        blocks.sensed(text.replace("Xsw_3b", "Xswitch_3b"))
+        blocks.sensed(netlist)
+
+
+def test_sense_sources_go_on_every_extracted_device(tmp_path, extracted_switch_core):
+    """An extraction gives each pair as devices on the half node, with drain and source either way round."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(extracted_switch_core)
+    sensed = blocks.sensed(netlist)
+    assert "X1 sp_1a gp1a h1a vss sky130_fd_pr__nfet_01v8_lvt ad=1 w=6 l=0.15" in sensed
+    assert "X2 h1a gn1a sn_1a vss sky130_fd_pr__nfet_01v8_lvt ad=1 w=6 l=0.15" in sensed
+    assert "C0 outp vss 1e-15" in sensed and "X99 gp1a xp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15" in sensed
+    assert len(re.findall(r"(?m)^Vsense_", sensed)) == 32
 
 
 def test_block_decks_take_the_macro_as_it_is_instanced():
-    array = blocks.core_lines(r"X(bias|array|trim_\d[ab])\s")
-    assert len(array) == 8 and any(line.startswith("Xtrim_3b ") and " h3b avdd 0 trim_dac" in line for line in array)
+    array = blocks.core_lines(r"Xarray\s")
+    words = array[0].split() if len(array) == 1 else []
+    assert words[1] == "iref" and words[31:34] == ["trim_3b0", "h1a", "h1b"] and words[-4:] == ["h8b", "avdd", "0", "source_array"]
     assert not any(re.search(r"\bvss\b", line) for line in array)
     switch = blocks.core_lines(r"Xswitch\s")
     assert len(switch) == 1 and switch[0].endswith("outp outn dvdd 0 switch_core") and "+" not in switch[0]
@@ -328,8 +345,10 @@ def test_block_decks_hold_what_the_model_needs(tmp_path):
     assert array.index(f".include {run.header}") < array.index(".temp 27") < array.index(f".include {run.netlist}")
     assert len([line for line in array if line.startswith("Vhold_")]) == 16
     assert len([line for line in array if line.startswith("Vtrim_")]) == 30
+    run.netlist.write_text((bench.ROOT / "spice" / "switch_core.spice").read_text())
     switching = blocks.switching_deck(run, np.full(16, 100e-15))
-    assert ".subckt switch_core" in switching and "Xdrv_2a d2a clk_drv" in switching
+    assert ".subckt switch_core_sensed" in switching and "Xdrv_2a d2a clk_drv" in switching
+    assert re.search(r"(?m)^Xswitch .* outp outn dvdd 0 switch_core_sensed$", switching)
     assert "Vsense_p1a sp_1a outp 0" in switching
     assert "Ihalf_1a h1a 0 0.001\n" in switching and "Ihalf_8b h8b 0 7.8125e-06\n" in switching
     assert len(re.findall(r"(?m)^Vsel_\d[ab] sel_[ab]\d 0 pwl", switching)) == 16

@@ -1,21 +1,42 @@
 import re
 
+import pytest
+
 from flexcode import bench, coding
 
 
-def test_static_core_holds_the_dc_path():
+def netlist(tmp_path, text):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def test_static_core_holds_the_dc_path(tmp_path):
     core = bench._subckt("spice/flexcode.spice", "flexcode_core")
-    static = bench.static_core().splitlines()
+    static = bench.static_core(netlist(tmp_path, (bench.ROOT / "spice/switch_core.spice").read_text())).splitlines()
     names = [line.split()[0] for line in static[1:-1]]
     assert static[0].split()[2:] == [port for port in core[0].split()[2:] if port != "clk"]
-    for kept in ("Xbias", "Xarray", "Xtrim_1a", "Xtrim_3b", "Xload_p1", "Xload_n4", "Cwire_outp", "Cwire_h8b"):
+    for kept in ("Xarray", "Xload_p1", "Xload_n4", "Cwire_outp", "Cwire_h8b"):
         assert kept in names
     assert not [name for name in names if name.startswith(("Xbuf", "Xdrv", "Xswitch"))]
-    assert sum(name.startswith("Xsw_") for name in names) == 16
+    assert sum(name.startswith("Xpair_sw_") for name in names) == 16
 
 
-def test_pairs_follow_their_selects():
-    static = bench.static_core().splitlines()
+def test_static_core_takes_the_extracted_pairs(tmp_path, extracted_switch_core):
+    static = bench.static_core(netlist(tmp_path, extracted_switch_core)).splitlines()
+    pairs = [line for line in static if line.startswith("Xpair_")]
+    assert len(pairs) == 32 and "Xpair_2 h1a gn1a outn vss sky130_fd_pr__nfet_01v8_lvt ad=1 w=6 l=0.15" in pairs
+    assert not [line for line in static if line.startswith(("C0", "Xpair_99"))]
+
+
+def test_static_core_needs_labelled_gates(tmp_path, extracted_switch_core):
+    text = extracted_switch_core.replace("gp3b", "net_12")
+    with pytest.raises(SystemExit):
+        bench.static_core(netlist(tmp_path, text))
+
+
+def test_pairs_follow_their_selects(tmp_path, extracted_switch_core):
+    static = bench.static_core(netlist(tmp_path, extracted_switch_core)).splitlines()
     sources = {line.split()[0]: line for line in static if line.startswith("B")}
     assert len(sources) == 32
     assert sources["Bgp_1a"] == "Bgp_1a gp1a vss V = v(sel_a1)"

@@ -4,98 +4,11 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} 0 -380 0 0 {name=p2 lab=vb}
 C {devices/iopin.sym} 0 -360 0 0 {name=p3 lab=vcas}
 C {devices/iopin.sym} 0 -340 0 0 {name=p4 lab=avdd}
 C {devices/iopin.sym} 0 -320 0 0 {name=p5 lab=vss}
-T {wide-swing cascode bias: vb from a replica of eight unit cells, vcas from a diode stack of unit cascodes} 0 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=MC1 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l1 lab=vb}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l2 lab=vcas}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l3 lab=src}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l4 lab=vss}
-T {as the unit cascode} 360 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MS1 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 lab=src}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l6 lab=vb}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
-T {as the unit source, eight of them take iref = 8u} 360 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=MC2 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 -130 0 0 {name=l9 lab=vb}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l10 lab=vcas}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l11 lab=src}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MS2 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l13 lab=src}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l14 lab=vb}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MC3 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -130 0 0 {name=l17 lab=vb}
-C {devices/lab_pin.sym} 680 -100 0 0 {name=l18 lab=vcas}
-C {devices/lab_pin.sym} 720 -70 0 0 {name=l19 lab=src}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS3 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l21 lab=src}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l22 lab=vb}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l23 lab=vss}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -100 0 0 {name=MC4 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=l25 lab=vb}
-C {devices/lab_pin.sym} 880 -100 0 0 {name=l26 lab=vcas}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l27 lab=src}
-C {devices/lab_pin.sym} 920 -100 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MS4 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 920 -30 0 0 {name=l29 lab=src}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l30 lab=vb}
-C {devices/lab_pin.sym} 920 30 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 920 0 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -100 0 0 {name=MC5 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 -130 0 0 {name=l33 lab=vb}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=l34 lab=vcas}
-C {devices/lab_pin.sym} 1120 -70 0 0 {name=l35 lab=src}
-C {devices/lab_pin.sym} 1120 -100 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MS5 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1120 -30 0 0 {name=l37 lab=src}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l38 lab=vb}
-C {devices/lab_pin.sym} 1120 30 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 1120 0 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MC6 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 -130 0 0 {name=l41 lab=vb}
-C {devices/lab_pin.sym} 1280 -100 0 0 {name=l42 lab=vcas}
-C {devices/lab_pin.sym} 1320 -70 0 0 {name=l43 lab=src}
-C {devices/lab_pin.sym} 1320 -100 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MS6 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 -30 0 0 {name=l45 lab=src}
-C {devices/lab_pin.sym} 1280 0 0 0 {name=l46 lab=vb}
-C {devices/lab_pin.sym} 1320 30 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1320 0 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -100 0 0 {name=MC7 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 -130 0 0 {name=l49 lab=vb}
-C {devices/lab_pin.sym} 1480 -100 0 0 {name=l50 lab=vcas}
-C {devices/lab_pin.sym} 1520 -70 0 0 {name=l51 lab=src}
-C {devices/lab_pin.sym} 1520 -100 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MS7 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1520 -30 0 0 {name=l53 lab=src}
-C {devices/lab_pin.sym} 1480 0 0 0 {name=l54 lab=vb}
-C {devices/lab_pin.sym} 1520 30 0 0 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1520 0 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=MC8 L=0.5 W=3 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1720 -130 0 0 {name=l57 lab=vb}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l58 lab=vcas}
-C {devices/lab_pin.sym} 1720 -70 0 0 {name=l59 lab=src}
-C {devices/lab_pin.sym} 1720 -100 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MS8 L=1 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1720 -30 0 0 {name=l61 lab=src}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l62 lab=vb}
-C {devices/lab_pin.sym} 1720 30 0 0 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1720 0 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/res_generic_m1.sym} 100 -250 0 0 {name=R1 W=1 L=1 model=res_generic_m1 mult=1}
-C {devices/lab_pin.sym} 100 -280 0 0 {name=l65 lab=iref}
-C {devices/lab_pin.sym} 100 -220 0 0 {name=l66 lab=vb}
-T {metal tie: the iref pin and vb are one net, and two port names need a device between them} 160 -260 0 0 0.2 0.2 {}
+T {wide-swing cascode bias: vb comes from the eight reference units drawn inside the source array, vcas from a diode stack of unit cascodes} 0 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN L=1 W=12 nf=3 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l67 lab=pgate}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l68 lab=vb}

@@ -1,6 +1,12 @@
-FlexCode bias, source array and trim DACs with the half nodes held
+FlexCode current core (bias, source array and trim DACs) with the half nodes held
+
+* The loose trim DACs below are the schematic leaf cells, fed by their own copy of the bias, since
+* vcas stays inside the drawn core. Both copies run from avdd_copy, so bias_ua is the core's alone.
+.include $ROOT/build/layout/bias.spice
+.include $ROOT/build/layout/trim_dac.spice
 
 Vavdd avdd 0 {vdd}
+Vavdd_copy avdd_copy 0 {vdd}
 Vbit_on bit_on 0 {vdd}
 Iref avdd iref 125u
 
@@ -24,34 +30,30 @@ Vs_h7b half h7b 0
 Vs_h8a half h8a 0
 Vs_h8b half h8b 0
 
-Xbias iref vb vcas avdd 0 bias
-Xarray vb vcas h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b 0 source_array
-
 * trim DACs at code 16
-Xtrim_1a bit_on 0 0 0 0 vb vcas h1a avdd 0 trim_dac
-Xtrim_1b bit_on 0 0 0 0 vb vcas h1b avdd 0 trim_dac
-Xtrim_2a bit_on 0 0 0 0 vb vcas h2a avdd 0 trim_dac
-Xtrim_2b bit_on 0 0 0 0 vb vcas h2b avdd 0 trim_dac
-Xtrim_3a bit_on 0 0 0 0 vb vcas h3a avdd 0 trim_dac
-Xtrim_3b bit_on 0 0 0 0 vb vcas h3b avdd 0 trim_dac
+Xarray iref bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0 bit_on 0 0 0 0
++ h1a h1b h2a h2b h3a h3b h4a h4b h5a h5b h6a h6b h7a h7b h8a h8b avdd 0 source_array
+
+* bias copy on the core's gate line, which loads iref with its gates only
+Xbias_copy iref vcas_copy avdd_copy 0 bias
 
 * Loose trim DACs, one bit each and codes 0, 15 and 31. The output is held, so the bits add
 * exactly and every step follows from the single-bit currents.
-Xdac_bit0 0 0 0 0 bit_on vb vcas out_bit0 avdd 0 trim_dac
+Xdac_bit0 0 0 0 0 bit_on iref vcas_copy out_bit0 avdd_copy 0 trim_dac
 Vs_bit0 half out_bit0 0
-Xdac_bit1 0 0 0 bit_on 0 vb vcas out_bit1 avdd 0 trim_dac
+Xdac_bit1 0 0 0 bit_on 0 iref vcas_copy out_bit1 avdd_copy 0 trim_dac
 Vs_bit1 half out_bit1 0
-Xdac_bit2 0 0 bit_on 0 0 vb vcas out_bit2 avdd 0 trim_dac
+Xdac_bit2 0 0 bit_on 0 0 iref vcas_copy out_bit2 avdd_copy 0 trim_dac
 Vs_bit2 half out_bit2 0
-Xdac_bit3 0 bit_on 0 0 0 vb vcas out_bit3 avdd 0 trim_dac
+Xdac_bit3 0 bit_on 0 0 0 iref vcas_copy out_bit3 avdd_copy 0 trim_dac
 Vs_bit3 half out_bit3 0
-Xdac_bit4 bit_on 0 0 0 0 vb vcas out_bit4 avdd 0 trim_dac
+Xdac_bit4 bit_on 0 0 0 0 iref vcas_copy out_bit4 avdd_copy 0 trim_dac
 Vs_bit4 half out_bit4 0
-Xdac_code0 0 0 0 0 0 vb vcas out_code0 avdd 0 trim_dac
+Xdac_code0 0 0 0 0 0 iref vcas_copy out_code0 avdd_copy 0 trim_dac
 Vs_code0 half out_code0 0
-Xdac_code15 0 bit_on bit_on bit_on bit_on vb vcas out_code15 avdd 0 trim_dac
+Xdac_code15 0 bit_on bit_on bit_on bit_on iref vcas_copy out_code15 avdd_copy 0 trim_dac
 Vs_code15 half out_code15 0
-Xdac_code31 bit_on bit_on bit_on bit_on bit_on vb vcas out_code31 avdd 0 trim_dac
+Xdac_code31 bit_on bit_on bit_on bit_on bit_on iref vcas_copy out_code31 avdd_copy 0 trim_dac
 Vs_code31 half out_code31 0
 
 .control
@@ -78,27 +80,28 @@ print h1a_ua h1b_ua h2a_ua h2b_ua h3a_ua h3b_ua h4a_ua h4b_ua
 print h5a_ua h5b_ua h6a_ua h6b_ua h7a_ua h7b_ua h8a_ua h8b_ua
 let array_ma = (i(vs_h1a) + i(vs_h1b) + i(vs_h2a) + i(vs_h2b) + i(vs_h3a) + i(vs_h3b) + i(vs_h4a) + i(vs_h4b) + i(vs_h5a) + i(vs_h5b) + i(vs_h6a) + i(vs_h6b) + i(vs_h7a) + i(vs_h7b) + i(vs_h8a) + i(vs_h8b)) * 1e3
 let unit_error_pct = (i(vs_h7a) / 15.625e-6 - 1) * 100
-let vb_v = v(vb)
-let vcas_v = v(vcas)
+let vb_v = v(iref)
+let vcas_v = v(xarray.vcas)
+let vcas_copy_v = v(vcas_copy)
 let iref_v = v(iref)
-* avdd feeds iref, the level-shift branch and the trim gate inverters
+* avdd feeds iref, the level-shift branch and the trim gate inverters of the core
 let bias_ua = i(vavdd) * -1e6
 let bias_mw = bias_ua * v(avdd) * 1e-3
-print array_ma unit_error_pct vb_v vcas_v iref_v bias_ua bias_mw
+print array_ma unit_error_pct vb_v vcas_v vcas_copy_v iref_v bias_ua bias_mw
 
-* Saturation margins, vds - vdsat. The extracted array renumbers its devices, so its units are
-* read through exact copies on the same vb, vcas and drain level: the unit cells of the trim
-* DACs (bits 3 and 4) for the units and bit 2 for the half cells of stage 8. The bias reference
-* is eight more units, with their drains on vb.
+* Saturation margins, vds - vdsat. The extracted core renumbers its devices, so its units are
+* read through exact copies on the same vb, vcas and drain level: the unit cells of the loose trim
+* DACs (bits 3 and 4) for the units and bit 2 for the half cells of stage 8. A reference unit has
+* its drain on vb, so its source sits where a unit's does and its cascode keeps vb less that level.
 let unit_source_margin_v = 10
-foreach dev xtrim_1a.xms4a xtrim_1a.xms4b xtrim_1b.xms4a xtrim_1b.xms4b xtrim_2a.xms4a xtrim_2a.xms4b xtrim_2b.xms4a xtrim_2b.xms4b xtrim_3a.xms4a xtrim_3a.xms4b xtrim_3b.xms4a xtrim_3b.xms4b xdac_bit4.xms4a xdac_bit4.xms4b xdac_bit3.xms3
+foreach dev xdac_bit4.xms4a xdac_bit4.xms4b xdac_bit3.xms3 xdac_code31.xms4a xdac_code31.xms4b xdac_code31.xms3
   let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   if margin < unit_source_margin_v
     let unit_source_margin_v = margin
   end
 end
 let unit_cascode_margin_v = 10
-foreach dev xtrim_1a.xmc4a xtrim_1a.xmc4b xtrim_1b.xmc4a xtrim_1b.xmc4b xtrim_2a.xmc4a xtrim_2a.xmc4b xtrim_2b.xmc4a xtrim_2b.xmc4b xtrim_3a.xmc4a xtrim_3a.xmc4b xtrim_3b.xmc4a xtrim_3b.xmc4b xdac_bit4.xmc4a xdac_bit4.xmc4b xdac_bit3.xmc3
+foreach dev xdac_bit4.xmc4a xdac_bit4.xmc4b xdac_bit3.xmc3 xdac_code31.xmc4a xdac_code31.xmc4b xdac_code31.xmc3
   let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   if margin < unit_cascode_margin_v
     let unit_cascode_margin_v = margin
@@ -106,23 +109,10 @@ foreach dev xtrim_1a.xmc4a xtrim_1a.xmc4b xtrim_1b.xmc4a xtrim_1b.xmc4b xtrim_2a
 end
 let half_source_margin_v = @m.xdac_bit2.xms2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac_bit2.xms2.msky130_fd_pr__nfet_01v8[vdsat]
 let half_cascode_margin_v = @m.xdac_bit2.xmc2.msky130_fd_pr__nfet_01v8[vds] - @m.xdac_bit2.xmc2.msky130_fd_pr__nfet_01v8[vdsat]
-let reference_source_margin_v = 10
-foreach dev xbias.xms1 xbias.xms2 xbias.xms3 xbias.xms4 xbias.xms5 xbias.xms6 xbias.xms7 xbias.xms8
-  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  if margin < reference_source_margin_v
-    let reference_source_margin_v = margin
-  end
-end
-let reference_cascode_margin_v = 10
-foreach dev xbias.xmc1 xbias.xmc2 xbias.xmc3 xbias.xmc4 xbias.xmc5 xbias.xmc6 xbias.xmc7 xbias.xmc8
-  let margin = @m.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-  if margin < reference_cascode_margin_v
-    let reference_cascode_margin_v = margin
-  end
-end
+let reference_cascode_margin_v = v(iref) - v(half) + unit_cascode_margin_v
 print unit_source_margin_v unit_cascode_margin_v half_source_margin_v half_cascode_margin_v
-print reference_source_margin_v reference_cascode_margin_v
-let source_margin_v = min(min(unit_source_margin_v, half_source_margin_v), reference_source_margin_v)
+print reference_cascode_margin_v
+let source_margin_v = min(unit_source_margin_v, half_source_margin_v)
 let cascode_margin_v = min(min(unit_cascode_margin_v, half_cascode_margin_v), reference_cascode_margin_v)
 print source_margin_v cascode_margin_v
 

@@ -4,13 +4,15 @@ Vdvdd dvdd 0 {vdd}
 Vavdd avdd 0 {vdd}
 Vbench bench 0 {vdd}
 
-* clock, rising at 5 ns and every 10 ns, falling at 10, 20, 30 ns ...
-Vclk clk 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+* clock through a kit buffer as in the macro's harness, rising at 5 ns and every 10 ns, falling at
+* 10, 20, 30 ns ...
+Vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
+Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4
 
 * Selects change 1 ns after a rising edge. Halves 1a, 2a and 8a go high at 16 ns and low
 * at 36 ns. From 56 ns every select toggles each cycle, which moves all sixteen halves on the
 * falling edges at 60 and 70 ns and gives the power reading.
-* Half 1b gets a pulse 0.7 ns after the rising edge at 25 ns that must not pass the latch.
+* Half 1b gets a pulse 0.75 ns after the clock source rises at 25 ns, which must not pass the latch.
 Vsel_1a sel_1a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
 Vsel_1b sel_1b 0 pwl(0 0 25.75n 0 25.85n {vdd} 27.75n {vdd} 27.85n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
 Vsel_2a sel_2a 0 pwl(0 0 16n 0 16.1n {vdd} 36n {vdd} 36.1n 0 56n 0 56.1n {vdd} 66n {vdd} 66.1n 0 76n 0 76.1n {vdd} 86n {vdd} 86.1n 0 96n 0 96.1n {vdd})
@@ -46,14 +48,16 @@ Xbuf_7b sel_7b 0 0 bench bench d7b sky130_fd_sc_hd__buf_2
 Xbuf_8a sel_8a 0 0 bench bench d8a sky130_fd_sc_hd__buf_2
 Xbuf_8b sel_8b 0 0 bench bench d8b sky130_fd_sc_hd__buf_2
 
-* the switching core: clock buffer, drivers and pairs
-.include $ROOT/spice/switch_core.spice
+* the switching core's extraction, which signoff supplies
 Xcore d1a d1b d2a d2b d3a d3b d4a d4b
 + d5a d5b d6a d6b d7a d7b d8a d8b clk
 + h1a h1b h2a h2b h3a h3b h4a h4b
 + h5a h5b h6a h6b h7a h7b h8a h8b outp outn dvdd 0 switch_core
 
-* half currents, stage 1 nodes with the array's drains, the rest with their wire
+* Ideal half currents. The array is not in this bench, so each half node carries a stand-in for the
+* array's drains and trim DAC (an ac run of the array's extraction at tt with the node at 1.05 V) and
+* the macro's bus estimate from the array's edge. The wire from the core's edge to each pair comes
+* with the core's extraction.
 Ihalf_1a h1a 0 1m
 Ihalf_1b h1b 0 1m
 Ihalf_2a h2a 0 500u
@@ -70,33 +74,39 @@ Ihalf_7a h7a 0 15.625u
 Ihalf_7b h7b 0 15.625u
 Ihalf_8a h8a 0 7.8125u
 Ihalf_8b h8b 0 7.8125u
-Ch_1a h1a 0 200f
-Ch_1b h1b 0 200f
-Ch_2a h2a 0 40f
-Ch_2b h2b 0 40f
-Ch_3a h3a 0 30f
-Ch_3b h3b 0 30f
-Ch_4a h4a 0 20f
-Ch_4b h4b 0 20f
-Ch_5a h5a 0 20f
-Ch_5b h5b 0 20f
-Ch_6a h6a 0 20f
-Ch_6b h6b 0 20f
-Ch_7a h7a 0 20f
-Ch_7b h7b 0 20f
-Ch_8a h8a 0 20f
-Ch_8b h8b 0 20f
+Ch_1a h1a 0 665f
+Ch_1b h1b 0 665f
+Ch_2a h2a 0 460f
+Ch_2b h2b 0 460f
+Ch_3a h3a 0 310f
+Ch_3b h3b 0 310f
+Ch_4a h4a 0 200f
+Ch_4b h4b 0 200f
+Ch_5a h5a 0 135f
+Ch_5b h5b 0 135f
+Ch_6a h6a 0 100f
+Ch_6b h6b 0 100f
+Ch_7a h7a 0 80f
+Ch_7b h7b 0 80f
+Ch_8a h8a 0 80f
+Ch_8b h8b 0 80f
 
-* loads, 2 pF of bench and 0.25 pF of wire on each output
-Rload_p avdd outp 50
-Rload_n avdd outn 50
-Cload_p outp 0 2.25p
-Cload_n outn 0 2.25p
+* loads as in flexcode_core, 2 pF of bench and the macro's 50 fF bus estimate on each output
+Xload_p1 avdd outp 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_p2 avdd outp 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_p3 avdd outp 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_p4 avdd outp 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_n1 avdd outn 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_n2 avdd outn 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_n3 avdd outn 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Xload_n4 avdd outn 0 sky130_fd_pr__res_high_po W=5.73 L=2.24
+Cload_p outp 0 2.05p
+Cload_n outn 0 2.05p
 
 * The crossing sits on the steep top of the rising gate. A 50 ps step read it up to 0.1 of the
 * supply low, and 10 ps agrees with 2 ps within 0.001 of the supply and 0.5 ps of skew.
 .tran 10p 100n
-.save v(clk) v(xcore.clk_drv) v(xcore.xdrv_1a.clkb) v(xcore.xdrv_8a.clkb) i(vdvdd) v(h1a)
+.save v(clk) v(xcore.clk_drv) v(xcore.xdrv_1a_clkb) v(xcore.xdrv_8a_clkb) i(vdvdd) v(h1a)
 .save v(xcore.gp1a) v(xcore.gn1a) v(xcore.gp1b) v(xcore.gn1b) v(xcore.gp2a) v(xcore.gn2a) v(xcore.gp2b) v(xcore.gn2b)
 .save v(xcore.gp3a) v(xcore.gn3a) v(xcore.gp3b) v(xcore.gn3b) v(xcore.gp4a) v(xcore.gn4a) v(xcore.gp4b) v(xcore.gn4b)
 .save v(xcore.gp5a) v(xcore.gn5a) v(xcore.gp5b) v(xcore.gn5b) v(xcore.gp6a) v(xcore.gn6a) v(xcore.gp6b) v(xcore.gn6b)
@@ -234,16 +244,19 @@ Cload_n outn 0 2.25p
 .meas tran h1a_dip_v param='h1a_settled_v - h1a_min_v'
 
 * Hold: the selects that changed at 16 and 36 ns must not show before 20 and 40 ns, and
-* the pulse on 1b must not pass at all. A latch closes when its clkb falls.
+* the pulse on 1b must not pass at all.
 .meas tran gp1a_before_up find v(xcore.gp1a) at=19.95n
 .meas tran gp1a_before_down find v(xcore.gp1a) at=39.95n
 .meas tran gp1b_peak max v(xcore.gp1b) from=25n to=30n
 .meas tran gn1b_dip min v(xcore.gn1b) from=25n to=30n
 .meas tran latch_holds param='(gp1a_before_up < 0.1*vdd) * (gp1a_before_down > 0.9*vdd)
 + * (gp1b_peak < 0.1*vdd) * (gn1b_dip > 0.9*vdd)'
+
+* A latch closes when its clkb falls. The extraction names that net of driver 1a xdrv_1a_clkb, so
+* this bench runs on the drawn core only.
 .meas tran t_close_clk when v(clk)={0.5*vdd} rise=3
-.meas tran t_close_1a when v(xcore.xdrv_1a.clkb)={0.5*vdd} fall=3
-.meas tran t_close_8a when v(xcore.xdrv_8a.clkb)={0.5*vdd} fall=3
+.meas tran t_close_1a when v(xcore.xdrv_1a_clkb)={0.5*vdd} fall=3
+.meas tran t_close_8a when v(xcore.xdrv_8a_clkb)={0.5*vdd} fall=3
 .meas tran close_ns param='(max(t_close_1a, t_close_8a) - t_close_clk)*1e9'
 
 * driver and clock supply, clock alone and with all sixteen selects toggling each cycle
