@@ -55,14 +55,14 @@ corners to the macro's configuration and is never run by CI.
      - -40 C
      - low
 
-The blocks and their benches are the bias, source array and trim DACs (array_dc, with the half nodes
-held at 0.8 V and the extracted array), the switching core of clock buffer, drivers and pairs
-(switch_tran) and the coder in d_cosim (coder_cosim). The main corners come from `signoff sim
-signoff/flexcode.toml BENCH --corner tt,ss_cold,ff_hot` for each of the three benches and the
-crossings from `make crossings`, both run on the design as committed with this file. The ff_cold
-crossing, where the latches close soonest after the rising edge, was added after the review of the
-signed-off design (item R15). No block stopped working or missed a budget at any crossing, so no
-case was added to the rows.
+The blocks and their benches are the current core (array_dc: the extracted source array with its
+bias, reference units and trim DACs, every half node held at 0.8 V), the switching core of clock
+buffer, drivers and pairs (switch_tran, on its extraction) and the coder in d_cosim (coder_cosim).
+Each table below says which run its figures come from. The ff_cold crossing, where the latches close
+soonest after the rising edge, was added after the review of the signed-off design (item R15). The
+drawn switching core misses our own clock-to-switch budget at the slow corners and crossings, and its
+hold margin at the fast ones is thin (see below). coder_cosim was not rerun for this step, since the
+coder did not change.
 
 Bias, array and trim DACs
 -------------------------
@@ -186,9 +186,13 @@ is fed at the plate's bottom edge.
 Switch drivers and pairs
 ------------------------
 
-Skew is the spread of the gate crossings of all sixteen halves on one falling clock edge, and the
-delay runs from the falling clk edge at the macro pin to the last crossing. The budgets are 20 ps
-and 0.6 ns (at ss_cold), and the latch must close within 0.3 ns of the rising edge at ff_hot.
+The switching core is drawn, and switch_tran simulates its extraction with the sixteen half currents
+as ideal sources. Each half node carries a stand-in for the array's drains and trim DAC (measured on
+the extracted array at tt with the node at 1.05 V) plus the bus estimate, and the outputs carry the
+four res_high_po loads a side and 2.05 pF. Skew is the spread of the gate crossings of all sixteen
+halves on one falling clock edge, and the delay runs from the falling clk edge at the core's pin to
+the last crossing. Our own budgets are 20 ps and 0.6 ns at ss_cold (rows of signoff/switch_core.toml),
+and the latch must close within 0.3 ns of the rising edge at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -202,78 +206,85 @@ and 0.6 ns (at ss_cold), and the latch must close within 0.3 ns of the rising ed
      - latch closes (ns)
      - power (mW)
    * - tt
-     - 8.5
-     - 0.369
-     - 0.981
-     - 31.6
+     - 9.8
+     - 0.478
+     - 0.996
+     - 14.8
      - yes
-     - 0.198
-     - 0.95
+     - 0.349
+     - 1.48
    * - ss_cold
-     - 7.8
-     - 0.541
-     - 0.984
-     - 23.8
+     - 17.7
+     - 0.718
+     - 0.996
+     - 10.1
      - yes
-     - 0.319
-     - 0.72
+     - 0.607
+     - 1.14
    * - ff_hot
-     - 8.2
-     - 0.294
-     - 0.974
-     - 37.3
+     - 5.3
+     - 0.377
+     - 0.995
+     - 18.4
      - yes
-     - 0.165
-     - 1.54
+     - 0.289
+     - 2.21
    * - ff_lowv_hot
-     - 10.3
-     - 0.380
-     - 0.979
-     - 28.4
+     - 9.0
+     - 0.494
+     - 0.996
+     - 13.5
      - yes
-     - 0.213
-     - 0.90
+     - 0.379
+     - 1.33
    * - ss_lowv_hot
-     - 8.3
-     - 0.512
-     - 0.990
-     - 28.7
+     - 15.6
+     - 0.687
+     - 0.998
+     - 12.1
      - yes
-     - 0.280
-     - 0.78
+     - 0.506
+     - 1.21
    * - ss_cold_lowrc
-     - 7.8
-     - 0.541
-     - 0.984
-     - 23.8
+     - 18.0
+     - 0.713
+     - 0.996
+     - 11.0
      - yes
-     - 0.319
-     - 0.72
+     - 0.603
+     - 1.14
    * - ff_hot_highrc
-     - 8.2
-     - 0.294
-     - 0.974
-     - 37.3
+     - 5.2
+     - 0.376
+     - 0.995
+     - 16.3
      - yes
-     - 0.165
-     - 1.54
+     - 0.288
+     - 2.21
    * - ff_cold
-     - 6.1
-     - 0.274
-     - 0.971
-     - 33.3
+     - 6.5
+     - 0.344
+     - 0.994
+     - 17.9
      - yes
-     - 0.153
-     - 1.16
+     - 0.269
+     - 1.78
+
+The main corners come from `signoff sim signoff/switch_core.toml switch_tran --corner` at each
+corner and the crossings from `signoff sim benches/crossings.toml switch_tran --corner` with the
+five crossings, both on the drawn switching core of this step. The clock-to-switch time misses its
+0.6 ns budget wherever the process is slow (0.687 to 0.718 ns), and stays pending after three
+attempts (doc/failures.rst, clock to switch on the drawn switching core). On the schematic with
+estimated wires it read 0.516 ns at ss_cold. The skew meets its budget at every corner.
 
 The hold budget assumes that the latches close within 0.3 ns of the rising edge where the coder's
 selects move soonest. The kit's cells are fastest at ff, 1.95 V and -40 C (the flow's fast library
-ff_n40C_1v95), and the latches close soonest at the ff_cold crossing too, 0.153 ns after the edge,
-which leaves 0.15 ns of the 0.3 ns budget. At ff_hot they close after 0.165 ns. The latch closes
-0.319 ns after the edge at ss_cold, past the budget, but there the coder's selects move about three
-times later than at the fast library (3.0 to 3.2 times on the routed select paths), so the hold
-margin is larger. The block bench's loads are plain resistors and capacitors, so the res and cap
-crossings match their main corners.
+ff_n40C_1v95), and there the latches close 0.269 ns after the edge, which leaves 31 ps of the 0.3 ns
+budget. At ff_hot they close after 0.289 ns. The extracted clock tree and the larger latch devices
+cost about 0.12 ns here against the schematic (0.153 ns at ff_cold), so the hold margin is now thin.
+The latch closes 0.607 ns after the edge at ss_cold, past the budget, but there the coder's selects
+move about three times later than at the fast library (3.0 to 3.2 times on the routed select
+paths), so the hold margin is larger.
 
 Coder
 -----
@@ -374,3 +385,6 @@ sweeps some 400 codes a draw, took 32.7 and 34.2 s of CPU for two draws at sf_co
 30.0 s for two draws at tt in the same `signoff sim` run, and 21 to 40 s a draw in that CI run. The
 agreement stays within 0.0016 LSB. The dynamic difference reaches 1.30 pV.s at sf_cold, where the
 model's fixed switching charge follows the output level least (design review R26).
+
+This section was not rerun on the drawn cores. The static sweep now takes the switch pairs from the
+switching core's extraction, and its cost at CI's corners is in the README's bench times.

@@ -384,15 +384,18 @@ the old estimates (200 fF on stage 1, 20 to 40 fF elsewhere), while the array's 
 602 to 612 fF on a stage 1 half. The stand-ins are now measured by an AC run of the extracted array
 at tt with the node at 1.05 V, plus the bus estimate (665 down to 80 fF).
 
-Model levels read while a faulty latch settled
-----------------------------------------------
+Model levels compared below the solver's tolerance
+--------------------------------------------------
 The model reads the half nodes' levels from a short run and requires the full switching run to give
 them within 0.1 mV. With the stage 2 drivers clocked through an inverter (the planted fault), those
 latches hold while clk is low, have no defined state in the operating point, and resolve on the first
-rising edge. On the extracted switching core, half 2b was still settling 2.5 to 3 ns after that edge,
-and the two runs, which carry different node capacitance, read it 0.18 mV apart, so 16 of the fault's
-30 model runs stopped with an error instead of failing MTPR. Both runs now read the levels at the end of the idle first clock-high phase,
-4.5 to 5 ns after the edge, and the fault gives an MTPR of 22.1 dB on three draws at tt.
+rising edge, so half 2b moves in both runs. On the extracted switching core the two runs, which carry
+different node capacitance and take different time steps, read it 0.12 to 0.18 mV apart 2 ns and more
+after the edge, wiggling by about 0.1 mV in each (tt sample 6 of the CI run of commit 27032e9), and 5
+to 16 of the fault's 30 model runs stopped with an error instead of failing MTPR. Two transients agree
+only to ngspice's reltol of 1e-3 once a node has moved, about 1 mV at 1.05 V, and the node capacitance
+moves by less than 0.01 % a millivolt, so the levels must now agree within 1 mV. Both runs also read
+them at the end of the idle first clock-high phase, 4.5 to 5 ns after the edge, instead of 2.5 to 3 ns.
 
 Tall driver rows out of tap reach
 ---------------------------------

@@ -14,8 +14,9 @@ NOMINAL = np.array([coding.HALF_UNITS[int(half[0]) - 1] * model.UNIT for half in
 CAPACITANCE_FREQUENCY = 100e6
 
 # The half nodes' capacitance is read at the levels of a first, short switching run, and the full run
-# must give the same levels. The node capacitance moves by less than 0.01 % a millivolt there.
-LEVEL_TOLERANCE = 1e-4
+# must give the same levels. The node capacitance moves by less than 0.01 % a millivolt there. Two
+# transients agree only to ngspice's reltol of 1e-3 once a node has moved, about 1 mV at these levels.
+LEVEL_TOLERANCE = 1e-3
 
 # Switching core run, three cycles (see switching_schedule). The high phase is the real clock's
 # 5 ns, so a half that moves early shows its whole lead, and the low phase is cut to 3 ns, which
@@ -32,8 +33,8 @@ SWITCH_STEP = 1e-9
 # The half nodes' levels at the corner and at the tester's conditions come from short transients that
 # read them at the end of the idle first clock-high phase, not from an operating point, because a latch
 # that holds while clk is low (one of the planted faults) has no defined state in an operating point with
-# clk low. Such a latch resolves after the first rising edge, and on the extracted switching core its
-# half node was still 0.18 mV from its level 2.5 to 3 ns after that edge.
+# clk low. Such a latch resolves after the first rising edge, so its half node moves and is read at the
+# end of that phase.
 LEVEL_STOP = 5e-9
 
 
