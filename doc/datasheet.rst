@@ -118,10 +118,10 @@ Operating conditions
      - 2 pF from each output to vss, as on every bench
 
 The iref pin sits on the bias node vb, so the reference must deliver its current at the pin
-voltage above. The range is what the array_dc block bench measured at the three corners and the
-four crossings of process, supply, temperature and passives, with 0.718 V at ff_hot and 0.804 V
-at ss_cold (Corners and crossings, section Bias, array and trim DACs). Every bench ran avdd and
-dvdd at the same voltage.
+voltage above. The range is what the array_dc block bench measured on the drawn current core at
+the three corners and the five crossings of process, supply, temperature and passives, with 0.718 V
+at ff_hot and 0.804 V at ss_cold (Corners and crossings, section Bias, array and trim DACs). Every
+bench ran avdd and dvdd at the same voltage.
 
 Output
 ------
@@ -254,7 +254,9 @@ Results
 -------
 
 The figures come from ``signoff run signoff/flexcode.toml`` in a CI run (``bash .ci/run`` on a
-clean clone with an empty HOME) of commit 06d23e4, which ended SIGNOFF PASS on both configurations.
+clean clone with an empty HOME) of commit 040a828, which ended SIGNOFF PASS on the macro and the
+current core and SIGNOFF OPEN on the switching core, whose clock-to-switch row of our own is
+pending.
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
 1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
 each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
@@ -282,81 +284,81 @@ routed netlist in OpenROAD and OpenSTA.
      - source
    * - ramp tracking, 52 codes (LSB)
      - at most 1
-     - 0.027
+     - 0.028
      - tt only
      - tt only
      - transistors, cores extracted
    * - sine tracking, 48 samples (LSB)
      - at most 1
+     - 0.056
      - 0.057
-     - 0.058
-     - 0.107
+     - 0.064
      - transistors, cores extracted
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
-     - 0.201
-     - 0.223
-     - 0.224
+     - 0.161
+     - 0.211
+     - 0.172
      - transistors, cores extracted
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
-     - 0.211
-     - 0.243
-     - 0.189
+     - 0.188
+     - 0.227
+     - 0.178
      - transistors, cores extracted
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
-     - 3.998 to 4.003
-     - 3.997 to 4.002
-     - 4.003 to 4.008
+     - 3.985 to 3.988
+     - 3.984 to 3.987
+     - 3.986 to 3.989
      - transistors, cores extracted, vss strap drop calculated apart (see below)
    * - full-scale settling (ns)
      - at most 8
-     - 1.14
-     - 1.44
-     - 0.97
+     - 1.27
+     - 1.63
+     - 1.07
      - transistors, cores extracted
    * - clock to output, full-scale step (ns)
      - none
-     - 0.47
-     - 0.66
-     - 0.39
+     - 0.58
+     - 0.83
+     - 0.48
      - transistors, cores extracted
    * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
-     - 1.18
-     - 1.95
-     - 1.11
+     - 1.57
+     - 3.56
+     - 1.25
      - transistors, cores extracted
    * - binary 127/128 and back, excursion outside the settled band (mV, our own row)
      - at least 2.0
-     - 5.19
+     - 14.16
      - tt only
      - tt only
      - transistors, cores extracted
    * - power, coder included (mW)
      - at most 20
-     - 8.86
+     - 9.42
      - tt only
      - tt only
      - transistors, cores extracted, coder as routed kit cells
    * - MTPR at the worst empty carrier, lowest of 10 draws (dB)
      - at least 38
      - 43.39
-     - 43.32
-     - 43.40
+     - 43.29
+     - 43.38
      - model fed by both extracted cores
    * - MTPR over the mean of the empty carriers, lowest of 10 draws (dB)
      - none
-     - 44.69
-     - 44.60
+     - 44.71
+     - 44.67
      - 44.72
      - model fed by both extracted cores
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
-     - -0.21
-     - 0.04
-     - -0.35
+     - -0.17
+     - 0.31
+     - -0.30
      - model fed by both extracted cores
    * - model agreement, 33 codes, no mismatch (LSB)
      - at most 0.25
@@ -366,9 +368,9 @@ routed netlist in OpenROAD and OpenSTA.
      - model against transistors, cores extracted
    * - model against transistors, largest area difference over 28 transitions (pV.s)
      - none
-     - 0.83
-     - 0.59
-     - 0.66
+     - 0.93
+     - 1.33
+     - 1.29
      - model against transistors, cores extracted
    * - coder bench (failures, both modes)
      - 0
@@ -407,28 +409,26 @@ of the current core): the peak drop at full current is 0.621 mV against a design
 and the reference units' mean drop sits 0.057 mV below the array's, which lowers the full-scale
 current by 0.06 %. The worst half error it gives is 0.0012 LSB (Design review, item R28).
 
-The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.35 to 0.59 dB,
+The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.30 to 1.15 dB,
 because both codings sit on the same quantization floor (43.66 dB at the worst empty carrier with
 ideal halves), and the macro's static and switching errors after trim add little to it (MTPR
-43.32 to 43.86 dB). The largest switching delay less the mean was 183 ps, on a stage 8 half of
-7.8 uA, and the largest glitch charge 10.6 fC. The failure notes record the three runs behind the
+43.29 to 43.73 dB). The largest switching delay less the mean was 179 ps, on a stage 8 half of
+8.0 uA at ss_cold, and the largest glitch charge 36.9 fC, on half 1b at ss_cold. The failure notes record the three runs behind the
 row being out of reach.
 
-The model's area and the transistors' net area over the 28 transitions differ by up to 0.83 pV.s,
-against transistor areas of up to 1.2 pV.s. The difference grows steadily with the code at every
-corner, from about -0.5 pV.s at the lowest codes to +0.5 to +0.8 pV.s at the highest. It follows
-the output level, which the model's fixed d_h and q_h can't express.
+The model's area and the transistors' net area over the 28 transitions differ by up to 1.33 pV.s
+(ss_cold), against transistor areas of up to 3.56 pV.s. The difference follows the output level,
+which the model's fixed d_h and q_h can't express (Design review, item R26).
 
-Trim made one draw of the 30 worse (tt sample 2, INL 0.190 to 0.201 LSB, while its DNL fell from
-0.205 to 0.175 LSB). Over the same draws the untrimmed INL, derived from each trimmed sweep and the
-six halves' steps at mid code, ran from 0.17 to 0.40 LSB and the untrimmed DNL from 0.18 to 0.51
-LSB. These are other draws than those of the runs before commit 06d23e4: the trim bench now solves
-the analog core's DC path without the latches and buffers, and the kit draws mismatch in instance
-order (Failures, section Latches flipping in every operating-point step).
+Trim lowered INL on every one of the 30 draws. Over the same draws the untrimmed INL, derived from
+each trimmed sweep and the six halves' steps at mid code, ran from 0.13 to 0.44 LSB and the untrimmed
+DNL from 0.12 to 0.57 LSB. On two draws trim raised DNL (ss_cold sample 6, 0.166 to 0.216 LSB, and tt
+sample 6, 0.143 to 0.188 LSB).
 
-Power is 7.60 mW from avdd (iref included) and 1.26 mW from dvdd. The drivers and clock buffer
-draw 0.95 mW of that in the switch_tran block bench with every select toggling, which leaves about
-0.3 mW for the coder and the select buffers. The transistor netlist of the coder carries no wire
+Power is 7.57 mW from avdd (iref included) and 1.85 mW from dvdd. The drawn drivers and clock buffer
+draw 1.48 mW of that in the switch_tran block bench at tt with every select toggling, which leaves
+about 0.4 mW for the coder and the select buffers. The extraction's wiring and the larger latch
+devices raised the drivers' share from 0.95 mW on the schematic. The transistor netlist of the coder carries no wire
 capacitance, so its share may read a little low. The coder's setup slack of 0.061 ns at
 ss_n40C_1v60 and hold slack of 0.023 ns at ff_n40C_1v95 are thin, because the select window
 allows a path at most 3.39 times the fast library's delay at the slow one (Design review, item
@@ -457,41 +457,41 @@ is there to compare the two codings on one part and as a fallback.
      - ff_hot
      - source
    * - ramp tracking, 52 codes (LSB, our own row of at most 1)
-     - 0.025
+     - 0.024
      - tt only
      - tt only
      - transistors, cores extracted
    * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
-     - 1.03
-     - 1.93
-     - 0.91
+     - 1.94
+     - 5.18
+     - 1.08
      - transistors, cores extracted
    * - excursion outside the settled band at 127/128 and back (mV, our own row of at least 2.0)
-     - 5.19
+     - 14.16
      - tt only
      - tt only
      - transistors, cores extracted
    * - MTPR at the worst empty carrier, the same 10 draws as RSD (dB)
-     - 43.26 to 43.70
-     - 42.95 to 43.48
-     - 43.01 to 43.75
+     - 43.33 to 43.63
+     - 42.50 to 43.09
+     - 43.07 to 43.75
      - model fed by both extracted cores
 
-On transistors binary mode costs little in glitch impulse. Its heaviest steps move every half
-(127/128) or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas stay at or below
-those of RSD's worst transitions at each corner. Their peaks are larger, though, and only the peaks
-show that the pin reaches the coder. Both codings settle to the same output at every code, so with
+On the drawn cores binary mode costs glitch impulse. Its heaviest steps move every half (127/128)
+or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas reach 5.18 pV.s at
+ss_cold against RSD's 3.56 pV.s (1.94 against 1.57 pV.s at
+tt, 1.08 against 1.25 pV.s at ff_hot). Their peaks are larger still, and only the peaks show that the
+pin reaches the coder. Both codings settle to the same output at every code, so with
 the pin cut off inside the macro the binary ramp would play RSD codes and still track.
 
 The binary_glitch bench plays codes 127, 128 and 127 with the pin high and reads, over 10 ns from
 each falling edge, the largest excursion of v_d outside the band between its settled levels before
 and after the step. A move that runs straight from one level to the other reads 0, however large it
 is. In binary mode stage 1 moves against stages 2 to 8 there, and at tt the output leaves the band
-by 5.19 mV (the CI run above). With the pin tied to vss inside the macro, a planted fault, the
-same codes are coded RSD, only the stage 8 halves move, and the figure is 0.82 mV (the same run's
-fault check). Our own row asks for at least 2.0 mV at tt. Run with `signoff sim` on commit 06d23e4,
-the bench gave 10.67 mV at ss_cold and 6.68 mV at ff_hot, and with the fault's patch applied to a
-copy 1.19 and 0.84 mV.
+by 14.16 mV (the CI run above; 5.19 mV on the schematic switching core of commit 06d23e4). With the
+pin tied to vss inside the macro, a planted fault, the same codes are coded RSD, only the stage 8
+halves move, and the figure is 0.76 mV (the same run's fault check). Our own row asks for at least
+2.0 mV at tt. The other corners were not run for this step.
 
 In the model the two codings give the same MTPR within the RSD gain above, since both share the
 record's quantization floor. The binary ramp and excursion rows are ours and not the
@@ -502,7 +502,8 @@ Figures
 
 The first three figures are written by ``python3 doc/plots.py build/signoff/flexcode/spec`` from
 the run named in the results. Each names its corner and draw in its title, and the run folders it
-read in its PNG text. The layout view is written by ``layout/png.py`` from the drawn array.
+read in its PNG text. The layout views are written by ``layout/png.py`` (``png.py [CELL [WIDTH
+HEIGHT]]``) from the drawn cores.
 
 .. figure:: transfer_inl_tt.png
 
@@ -523,5 +524,12 @@ read in its PNG text. The layout view is written by ``layout/png.py`` from the d
 
 .. figure:: source_array_layout.png
 
-   The drawn source array, 136.6 x 99.0 um: 242 units and two half-size cells on a 16 x 16 grid
-   inside a ring of dummies.
+   The drawn current core, 210.6 x 130.7 um: 242 units, two half-size cells and the bias's eight
+   reference units on a 16 x 16 grid inside a ring of dummies, the half buses below it, then the
+   rest of the bias and the six trim DACs with the trim pins at the bottom edge.
+
+.. figure:: switch_core_layout.png
+
+   The drawn switching core, 399.0 x 59.1 um: sixteen slots in the order of the array's half buses,
+   each a switch pair over its latch driver, with the a and b slots of a stage mirrored, the outp
+   and outn buses along the row and the buf_16's clock tree of 192.3 um to every latch.

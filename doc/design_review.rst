@@ -341,3 +341,13 @@ that follow the macro.
        the drawn geometry and the kit's sheet resistances.
      - That calculation, and array_current once the reference units share the array's ground.
      - the drawing of the two cores
+
+R21 and R28 are carried by the drawing of the two cores and covered in the CI run of commit 040a828.
+The two circuit faults now patch spice/switch_core.spice and layout/switch_core.tcl alike, build
+with `make layout`, keep the switching core's LVS matching, and are caught for their own reason on
+the drawn core: ramp_tracking read 12.96 LSB with half 4a's pair swapped, and mtpr 21.98 to 22.30 dB
+with the stage 2 drivers clocked early. The current core's vss return was designed for the drop
+limit, and layout/vss_drop.py, run by `make layout`, gives a peak of 0.621 mV at full current and
+the reference units 0.057 mV below the array's mean (Corners and crossings, section Ground drop of
+the current core), while array_current reads 3.984 to 3.989 mA with the reference units inside the
+array.

@@ -22,78 +22,99 @@ edge after that, 1.5 cycles after the code was sampled.
 
 ## Results
 
-The source array is drawn and extracted, and every macro bench simulates the extracted array with
-the other blocks as transistor schematics. The coder runs in d_cosim in the clocked benches and as
+Both analog cores are drawn and extracted with capacitance only, and every macro bench simulates
+both extractions: the current core (source_array, which holds the bias with its eight reference
+units inside the array, the array and the six trim DACs) and the switching core (switch_core, which
+holds the kit's buf_16 clock buffer, the sixteen latch drivers and the sixteen switch pairs). The
+select buffers and output loads are transistor schematics, and the only estimated wires left are the
+half buses from the array's edge to the pairs and the outputs from the switching core's pins to the
+loads, until the analog core is assembled. The coder runs in d_cosim in the clocked benches and as
 the flow's routed kit cells in the power bench. The trim, current and agreement benches solve
-operating points of the analog core's DC path (bias, array, trim DACs, switch pairs and loads, each
-pair's gates at the rails that its open latch gives), since the latches and buffers carry no
-current at DC. The error model takes its half currents from the extracted array with its bias and
-trim DACs alone and its switching from the switching core alone, at the corner of the run. The
-figures below come from a CI run of commit 06d23e4 (`bash .ci/run` on a clean clone with an empty
-HOME), in which `signoff run` ended SIGNOFF PASS on both configurations. The datasheet,
-doc/datasheet.rst, gives the pins, the operating conditions, the tester's trim procedure, the error
-model, the binary mode and the same results with their plots.
+operating points of the analog core's DC path (the extracted current core, the switch pairs taken
+from the switching core's extraction with their gates at the rails that an open latch gives, and the
+loads). The error model takes its half currents from the extracted current core alone and its
+switching from the extracted switching core alone, at the corner of the run.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| ramp tracking, 52 codes (LSB) | at most 1 | 0.027 | not run | not run |
-| ramp tracking in binary mode, 52 codes (LSB, our own row) | at most 1 | 0.025 | not run | not run |
-| binary 127/128 and back, excursion outside the settled band (mV, our own row) | at least 2.0 | 5.19 | not run | not run |
-| sine tracking, 48 samples (LSB) | at most 1 | 0.057 | 0.058 | 0.107 |
-| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.201 | 0.223 | 0.224 |
-| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.211 | 0.243 | 0.189 |
-| array current over supply and temperature (mA) | 3.825 to 4.139 | 3.998 to 4.003 | 3.997 to 4.002 | 4.003 to 4.008 |
-| full-scale settling (ns) | at most 8 | 1.14 | 1.44 | 0.97 |
-| glitch impulse, 28 RSD transitions (pV.s) | at most 10 | 1.18 | 1.95 | 1.11 |
-| glitch impulse in binary mode, its three heaviest steps both ways (pV.s) | none | 1.03 | 1.93 | 0.91 |
-| power, coder included (mW) | at most 20 | 8.86 | not run | not run |
-| MTPR at the worst empty carrier of 64 averaged symbols, lowest of 10 draws, model (dB) | at least 38 | 43.39 | 43.32 | 43.40 |
-| MTPR over the mean of the empty carriers, lowest of 10 draws, model (dB) | none | 44.69 | 44.60 | 44.72 |
-| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.21 | 0.04 | -0.35 |
-| model agreement, 33 codes, no mismatch (LSB) | at most 0.25 | 0.0011 | 0.0015 | 0.0010 |
-| model against transistors, largest area difference over 28 transitions (pV.s) | none | 0.83 | 0.59 | 0.66 |
-| coder bench failures in both modes, reset test unknown outputs | 0 | 0, 0 | | |
-| coder setup and hold slack, worst of four libraries (ns) | at least 0 | 0.061, 0.023 | | |
-| coder route violations | 0 | 0 | | |
+The figures below come from a CI run of commit 040a828 (`bash .ci/run` on a clean clone with an
+empty HOME). `signoff run` ended SIGNOFF PASS on signoff/flexcode.toml and
+signoff/source_array.toml and SIGNOFF OPEN on signoff/switch_core.toml, whose only open item is the
+clock-to-switch row of our own in the pending list. signoff's tables mark the macro's rows "met on
+the schematic", although the netlist handed to each bench holds source_array and switch_core as
+their flat extractions and only the kit's buffers as SPICE cells (read in the cells.spice of that
+run's trim, glitch, model and ramp runs). The datasheet, doc/datasheet.rst,
+gives the pins, the operating conditions, the tester's trim procedure, the error model, the binary
+mode and the same results with their plots.
 
-The trim draws are other draws than those of runs before commit 06d23e4, because the kit draws
-mismatch in instance order and the trim bench's netlist no longer holds the latches and buffers.
-Trim made one draw worse (tt sample 2, INL 0.190 to 0.201 LSB). The RSD gain, a stretch row, is
-not met: both codings share the record's 8-bit quantization floor, and the best draw gave 0.59 dB
-(doc/failures.rst). The lock marks the row out of reach. The planted faults were all caught: half
-4a's swapped pair gave a ramp error of 12.96 LSB, the stage 2 drivers clocked through an inverter
-gave MTPR of 22.00 to 22.26 dB over the 30 draws, the macro's binary pin tied to vss gave an
-excursion of 0.82 mV, the residue passed as 2r - 128 S gave 4793 coder bench failures, stage 1's b
-select taken from the RSD coding in binary mode gave 368, and the unit moved from half 1a to 1b
-failed the array's LVS.
+| row | limit | tt | ss_cold | ff_hot | extracted |
+|---|---|---|---|---|---|
+| ramp tracking, 52 codes (LSB) | at most 1 | 0.028 | not run | not run | both cores |
+| ramp tracking in binary mode, 52 codes (LSB, our own row) | at most 1 | 0.024 | not run | not run | both cores |
+| binary 127/128 and back, excursion outside the settled band (mV, our own row) | at least 2.0 | 14.16 | not run | not run | both cores |
+| sine tracking, 48 samples (LSB) | at most 1 | 0.056 | 0.057 | 0.064 | both cores |
+| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.161 | 0.211 | 0.172 | both cores |
+| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.188 | 0.227 | 0.178 | both cores |
+| array current over supply and temperature (mA) | 3.825 to 4.139 | 3.985 to 3.988 | 3.984 to 3.987 | 3.986 to 3.989 | both cores |
+| array current of the current core alone (mA, source_array's row) | 3.825 to 4.139 | 3.984 to 3.985 | 3.984 to 3.985 | 3.985 to 3.986 | current core |
+| full-scale settling (ns) | at most 8 | 1.27 | 1.63 | 1.07 | both cores |
+| glitch impulse, 28 RSD transitions (pV.s) | at most 10 | 1.57 | 3.56 | 1.25 | both cores |
+| glitch impulse of the switching core fed by the current core, 28 transitions (pV.s, switch_core's row) | at most 10 | 1.38 | 2.83 | 1.23 | both cores |
+| gate crossing skew, sixteen halves (ps, our own row) | at most 20 at ss_cold | 9.8 | 17.7 | 5.3 | switching core |
+| clock to switch (ns, our own row) | at most 0.6 at ss_cold | 0.478 | 0.718, unmet | 0.377 | switching core |
+| power, coder included (mW) | at most 20 | 9.42 | not run | not run | both cores |
+| MTPR at the worst empty carrier of 64 averaged symbols, lowest of 10 draws, model (dB) | at least 38 | 43.39 | 43.29 | 43.38 | both cores |
+| MTPR over the mean of the empty carriers, lowest of 10 draws, model (dB) | none | 44.71 | 44.67 | 44.72 | both cores |
+| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.17 | 0.31 | -0.30 | both cores |
+| model agreement, 33 codes, no mismatch (LSB) | at most 0.25 | 0.0011 | 0.0015 | 0.0010 | both cores |
+| model against transistors, largest area difference over 28 transitions (pV.s) | none | 0.93 | 1.33 | 1.29 | both cores |
+| coder bench failures in both modes, reset test unknown outputs | 0 | 0, 0 | | | |
+| coder setup and hold slack, worst of four libraries (ns) | at least 0 | 0.061, 0.023 | | | |
+| coder route violations | 0 | 0 | | | |
 
-The drawn array (signoff/source_array.toml) ended SIGNOFF PASS in the same run: no DRC error, an
-LVS match of 488 devices, and the array current within its locked row at all three corners. The
-array is 136.6 x 99.0 um, and its extraction keeps every unit as its own device (no m), so each unit
-has its own mismatch draw. The switching core, the analog core and the hard macro are not drawn
-yet, so signoff/switch_core.limits.toml, signoff/flexcode_core.limits.toml and
+The skew and clock-to-switch figures come from switch_tran at each corner (`signoff sim
+signoff/switch_core.toml switch_tran --corner`, runs build/signoff/helper-e.tran_tt and
+helper-e.tran_ff_hot on the same layout), except ss_cold, where the CI run's own row read them. The
+clock to switch stays 0.118 ns over our own budget after three attempts (doc/failures.rst, clock to
+switch on the drawn switching core), since the extracted wiring inside the drivers and the clock
+tree's 177 fF on the one buf_16 cost about 0.2 ns against the schematic. The glitch impulse rose
+from 1.95 to 3.56 pV.s at ss_cold against the run of 06d23e4 with the switching core as a schematic.
+The ground drop of the current core is calculated from its drawn straps, since no bench sees it:
+0.621 mV at most at full current, and the reference units sit 0.057 mV below the array's mean, a
+full-scale error of -0.06 % (doc/corners.rst, ground drop of the current core, from `make layout`).
+
+The RSD gain, a stretch row, is not met: both codings share the record's 8-bit quantization floor,
+and the best draw gave 1.15 dB (ss_cold sample 7, doc/failures.rst). The lock marks the row out of reach.
+The planted faults were all caught on the drawn cores: half 4a's swapped pair, patched in the
+switching core's schematic and layout alike, gave a ramp error of 12.96 LSB; the stage 2 drivers
+clocked through an inverter, patched alike, gave MTPR of 21.98 to 22.30 dB over the 30 draws; the
+macro's binary pin tied to vss gave an excursion of 0.76 mV; the residue passed as 2r - 128 S gave
+4793 coder bench failures; stage 1's b select taken from the RSD coding in binary mode gave 368; and
+each of the three layout faults failed its core's LVS (a unit moved from half 1a to 1b, a reference
+unit's drain on half 1a's bus, pair 1a's gates swapped at its driver). Both circuit faults kept
+LVS matching.
+
+The current core is 210.6 x 130.7 um, with an LVS match of 717 devices and 3527 fF of wiring. Its
+extraction keeps every unit and reference unit as its own device (no m), so each has its own
+mismatch draw. The switching core is 399.0 x 59.1 um, with an LVS match of 428 devices and 2813 fF
+of wiring. It is about three times the array's width, because the drivers' 48 finger pitches set
+each slot, so the assembled core's half buses will need runs along the row to reach their pairs.
+The analog core and the hard macro are not assembled yet, so signoff/flexcode_core.limits.toml and
 signoff/macro.limits.toml wait in the pending list.
 
-![source array layout](doc/source_array_layout.png)
+![current core layout](doc/source_array_layout.png)
 
-The whole of `make check` took 72.0 CPU minutes (user plus sys) and 13.8 minutes on 8 cores in that
-run, against 132.1 CPU minutes and 23.4 minutes for commit 1e5a15e on the same machine. The benches
-run single-threaded, eight at a time. In the run of 06d23e4, by the CPU that each command bench
-prints and the transient analysis time that each deck prints, each trim draw took 21 to 40 s, each
-model draw 6 to 13 s, each current run 8 to 12 s, agreement 211 to 220 s a corner (its static
-sweep 3.0 to 3.5 s), sine 137 to 145 s, glitch 245 to 255 s, step 61 to 64 s, ramp 158 s, the
-binary ramp 154 s, power 144 s and the binary glitch deck 43 s of wall time. In the run of 1e5a15e,
-by the wall time of each run folder, which bounds its CPU, each trim draw took 91 to 183 s, each
-model draw 5 to 8 s, each current run 19 to 30 s, agreement 232 to 264 s, sine 297 to 313 s,
-glitch 290 to 314 s, step 60 s, ramp 322 s, the binary ramp 283 s and power 211 s. The cuts are
-recorded in doc/failures.rst: the static sweeps leave the latches out, which took half of their
-Newton iterations and most of them at the skewed processes, and read each select straight from the
-sweep's position; the clocked runs take a 1 ns step ceiling, or 0.5 ns with ngspice's trtol of 7
-where only settled samples are read, and keep only the vectors they write. The model draw grew by
-the half-node levels that it now reads from the switching core (design review R19). Clocked runs
-use ngspice's KLU solver and the static sweeps its default one. The block benches at the main
-corners and the crossings of process, supply, temperature and passives, and the static sweep at
-the four skewed processes, are in doc/corners.rst.
+![switching core layout](doc/switch_core_layout.png)
+
+The whole of `make check` took 96.5 CPU minutes (user plus sys) and 23.5 minutes on 8 cores in that
+run, against 72.0 CPU minutes for commit 06d23e4 with the switching core as a schematic. The benches
+run single-threaded, eight at a time. By the CPU that each command bench prints and the transient
+analysis time that each deck prints, in that run each trim draw took 21 to 38 s (828 s over the 30
+draws), each model draw 12 to 17 s (430 s), each current run 8 to 13 s (131 s), agreement 257 to
+284 s a corner, sine 142 to 149 s, glitch 271 to 304 s, step 67 to 75 s, ramp 164 s, the binary
+ramp 191 s, power 159 s, the switching core's core bench 139 to 144 s a corner and switch_tran 65 s
+at ss_cold, and the binary glitch deck 52 s and the array bench 2 s a point of wall time. The five
+faults of the macro took 494 s of wall time on 8 cores. Clocked runs use ngspice's KLU solver and
+the static sweeps its default one. The block benches at the main corners and the crossings of
+process, supply, temperature and passives are in doc/corners.rst.
 
 The ramp at tt, as `make sim` plots it:
 
@@ -128,7 +149,7 @@ time and prints the pending list.
 | layout/ | source_array.tcl and switch_core.tcl (the Magic scripts of the two drawn cores), vss_drop.py (the current core's ground drop map from the drawn straps), png.py (`png.py [CELL [WIDTH HEIGHT]]` writes doc/CELL_layout.png) |
 | rtl/ | rsd_coder.sv and its d_cosim wrapper |
 | flow/ | the coder's OpenROAD configuration, constraint.sdc and run.sh |
-| benches/ | whole-macro benches, block benches, the array's own bench and the crossing corners |
+| benches/ | whole-macro benches, block benches, the current core's array bench, the switching core's core bench (benches/core.sp, written by benches/make_core.py) and the crossing corners |
 | flexcode/ | coding reference, measurements, trim routine, error model and its block simulations, bench helpers |
 | signoff/ | flexcode, source_array, switch_core, flexcode_core and macro limits (locked copies), flexcode.toml, source_array.toml, switch_core.toml, pending |
 | doc/ | datasheet and its plot generator, design review table, design failures, corners and crossings |
