@@ -66,24 +66,21 @@ plots:
 clean:
 	rm -rf build
 
-# the drawn current core from its Magic script with its ground-drop check, and the leaf netlists
-# that its LVS reads
-layout: build/layout/source_array.gds build/xschem/unit_source.spice build/xschem/half_source.spice \
-	build/layout/bias.spice build/layout/trim_dac.spice build/layout/switch_core.gds $(filter build/xschem/switch_%,$(NETLISTS))
+# both drawn cores, the current core's ground-drop check, and the leaf netlists that their LVS reads
+layout: build/layout/source_array.gds build/layout/vss_drop.txt build/xschem/unit_source.spice \
+	build/xschem/half_source.spice build/layout/bias.spice build/layout/trim_dac.spice \
+	build/layout/switch_core.gds $(filter build/xschem/switch_%,$(NETLISTS))
 
-build/layout/source_array.gds: layout/source_array.tcl layout/vss_drop.py
+# both cores from their Magic scripts; the switching core takes the kit's buf_16 and tap cells
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
-	@test -s $@ || { cat build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/vss_drop.py layout/source_array.tcl $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
-# the drawn switching core, with the kit's buf_16 and tap cells
-build/layout/switch_core.gds: layout/switch_core.tcl
-	@mkdir -p build/layout
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/switch_core.log 2>&1
-	@test -s $@ || { cat build/layout/switch_core.log; exit 1; }
+build/layout/vss_drop.txt: layout/vss_drop.py layout/source_array.tcl build/layout/source_array.gds
+	$(PYTHON) $^ > $@ || { cat $@; rm -f $@; exit 1; }
+	@cat $@
 
 # xschem leaves the top cell's .subckt and .ends lines commented out
 build/layout/bias.spice build/layout/trim_dac.spice: build/layout/%.spice: build/xschem/%.spice

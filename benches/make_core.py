@@ -1,12 +1,10 @@
 """Writes benches/core.sp from the coding reference: python3 benches/make_core.py > benches/core.sp"""
 
 from flexcode import bench, coding, trim
+from flexcode.blocks import SELECT_DELAY
 
 HALVES = [f"{stage}{side}" for stage in range(1, coding.STAGES + 1) for side in "ab"]
 TRIM_PINS = [f"trim_{name}{bit}" for name in trim.TRIMMED for bit in range(trim.TRIM_BITS - 1, -1, -1)]
-
-# the coder's output bridge moves the selects this long after the rising edge, with 100 ps edges
-SELECT_DELAY = 1e-9
 
 
 def select_level(code, half):

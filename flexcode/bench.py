@@ -310,11 +310,11 @@ def switch_pairs(switching):
     for line in switching[1:-1]:
         if not re.match(r"[xXmM]", line):
             continue
-        name, nets, model = _instance(line)
+        name, nets, _ = _instance(line)
         if any(HALF_NET.fullmatch(net) for net in nets):
-            pairs.append((name, nets, model, line))
-    halves = {net for _, nets, _, _ in pairs for net in nets if HALF_NET.fullmatch(net)}
-    gates = {net for _, nets, _, _ in pairs for net in nets if re.fullmatch(r"g[pn]\d[ab]", net)}
+            pairs.append((name, nets, line))
+    halves = {net for _, nets, _ in pairs for net in nets if HALF_NET.fullmatch(net)}
+    gates = {net for _, nets, _ in pairs for net in nets if re.fullmatch(r"g[pn]\d[ab]", net)}
     if len(halves) != 16 or len(gates) != 32:
         raise SystemExit(f"switch_core has pairs on {len(halves)} half nodes with {len(gates)} labelled gates, "
                          "not 16 and 32")
@@ -340,7 +340,7 @@ def static_core(netlist):
         raise SystemExit("flexcode_core must hold one Xswitch that connects switch_core port for port")
     buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line)}
     kept = [line for line in core[1:-1] if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line)]
-    pairs = [f"Xpair_{name[1:]} {line.split(None, 1)[1]}" for name, _, _, line in switch_pairs(switching)]
+    pairs = [f"Xpair_{name[1:]} {line.split(None, 1)[1]}" for name, _, line in switch_pairs(switching)]
     gates = []
     for stage in range(1, STAGES + 1):
         for side in "ab":

@@ -210,19 +210,17 @@ def sensed(netlist):
     current can be read. In the extraction a pair is its devices on the half node, and the wiring's
     capacitance on outp and outn stays on the outputs. The sources draw no mismatch."""
     switching = bench._statements(Path(netlist).read_text(), "switch_core", "the sign-off netlist")
+    pairs = {line: (name, nets) for name, nets, line in bench.switch_pairs(switching)}
     moved = {}
     body = []
     for line in switching[1:-1]:
-        if re.match(r"[xXmM]", line):
-            name, nets, _ = bench._instance(line)
-            halves = [net for net in nets if bench.HALF_NET.fullmatch(net)]
-            if halves and {"outp", "outn"} & set(nets):
-                half = halves[0][1:]
-                renamed = [f"s{net[-1]}_{half}" if net in ("outp", "outn") else net for net in nets]
-                for net in set(nets) & {"outp", "outn"}:
-                    moved.setdefault(half, set()).add(net)
-                words = line.split()
-                line = " ".join([name, *renamed, *words[len(nets) + 1:]])
+        if line in pairs:
+            name, nets = pairs[line]
+            half = next(net for net in nets if bench.HALF_NET.fullmatch(net))[1:]
+            renamed = [f"s{net[-1]}_{half}" if net in ("outp", "outn") else net for net in nets]
+            for net in set(nets) & {"outp", "outn"}:
+                moved.setdefault(half, set()).add(net)
+            line = " ".join([name, *renamed, *line.split()[len(nets) + 1:]])
         body.append(line)
     if sorted(moved) != sorted(model.HALVES) or any(found != {"outp", "outn"} for found in moved.values()):
         raise BlockError(f"switch_core reaches outp and outn from halves {sorted(moved)}, not from all 16")

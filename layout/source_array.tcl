@@ -229,6 +229,14 @@ proc dac_unit_column {cx pad_right} {
     rect m1 [expr {$cx + 0.53}] 2.95 $pad_right 3.45
 }
 
+# a minimum switch gate at height gate over the diffusion edge x, with its poly contact and li pad on the left
+proc switch_gate {x gate} {
+    rect poly [expr {$x - 0.53}] $gate [expr {$x + 0.55}] [expr {$gate + 0.15}]
+    rect poly [expr {$x - 0.53}] [expr {$gate - 0.065}] [expr {$x - 0.20}] [expr {$gate + 0.215}]
+    rect pc [expr {$x - 0.45}] [expr {$gate - 0.01}] [expr {$x - 0.28}] [expr {$gate + 0.16}]
+    rect li [expr {$x - 0.93}] [expr {$gate - 0.095}] [expr {$x - 0.20}] [expr {$gate + 0.245}]
+}
+
 # The gate switch of one bit: t inverted onto tb (avdd), tb inverted onto the cascode gate g, which
 # swings between vss and vcas. x is the diffusion edge of the first inverter.
 proc dac_switch {sx top} {
@@ -238,12 +246,7 @@ proc dac_switch {sx top} {
     # MPI in the avdd well, MNI under the vss strap
     rect pdiff $x 0.87 [expr {$x + 0.42}] 1.68
     rect ndiff $x 2.30 [expr {$x + 0.42}] 3.11
-    foreach {bottom gate contact} {0.87 1.20 {0.93 1.45} 2.30 2.63 {2.36 2.88}} {
-        rect poly [expr {$x - 0.53}] $gate [expr {$x + 0.55}] [expr {$gate + 0.15}]
-        rect poly [expr {$x - 0.53}] [expr {$gate - 0.065}] [expr {$x - 0.20}] [expr {$gate + 0.215}]
-        rect pc [expr {$x - 0.45}] [expr {$gate - 0.01}] [expr {$x - 0.28}] [expr {$gate + 0.16}]
-        rect li [expr {$x - 0.93}] [expr {$gate - 0.095}] [expr {$x - 0.20}] [expr {$gate + 0.245}]
-    }
+    foreach gate {1.20 2.63} { switch_gate $x $gate }
     rect pdc [expr {$x + 0.06}] 0.93 [expr {$x + 0.36}] 1.10
     rect pdc [expr {$x + 0.06}] 1.45 [expr {$x + 0.36}] 1.62
     rect ndc [expr {$x + 0.06}] 2.36 [expr {$x + 0.36}] 2.53
@@ -264,12 +267,7 @@ proc dac_switch {sx top} {
     # MNG under the vss strap, MPG in the vcas well
     rect ndiff $xg 2.30 [expr {$xg + 0.42}] 3.11
     rect pdiff $xg 3.70 [expr {$xg + 0.42}] 4.51
-    foreach gate {2.63 4.03} {
-        rect poly [expr {$xg - 0.53}] $gate [expr {$xg + 0.55}] [expr {$gate + 0.15}]
-        rect poly [expr {$xg - 0.53}] [expr {$gate - 0.065}] [expr {$xg - 0.20}] [expr {$gate + 0.215}]
-        rect pc [expr {$xg - 0.45}] [expr {$gate - 0.01}] [expr {$xg - 0.28}] [expr {$gate + 0.16}]
-        rect li [expr {$xg - 0.93}] [expr {$gate - 0.095}] [expr {$xg - 0.20}] [expr {$gate + 0.245}]
-    }
+    foreach gate {2.63 4.03} { switch_gate $xg $gate }
     rect ndc [expr {$xg + 0.06}] 2.36 [expr {$xg + 0.36}] 2.53
     rect ndc [expr {$xg + 0.06}] 2.88 [expr {$xg + 0.36}] 3.05
     rect pdc [expr {$xg + 0.06}] 3.76 [expr {$xg + 0.36}] 3.93
