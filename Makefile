@@ -66,20 +66,28 @@ plots:
 clean:
 	rm -rf build
 
-# both drawn cores, the current core's ground-drop check, and the leaf netlists that their LVS reads
-layout: build/layout/source_array.gds build/layout/vss_drop.txt build/xschem/unit_source.spice \
+# both drawn cores, the analog core around them, the current core's ground-drop check, and the leaf
+# netlists that their LVS reads
+layout: build/layout/source_array.gds build/layout/vss_drop.txt build/layout/vss_drop_core.txt build/xschem/unit_source.spice \
 	build/xschem/half_source.spice build/layout/bias.spice build/layout/trim_dac.spice \
-	build/layout/switch_core.gds $(filter build/xschem/switch_%,$(NETLISTS))
+	build/layout/switch_core.gds build/layout/flexcode_core.gds $(filter build/xschem/switch_%,$(NETLISTS))
 
-# both cores from their Magic scripts; the switching core takes the kit's buf_16 and tap cells
+# every drawn cell from its Magic script; the kit's buffers and tap cells come from the kit's layouts
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; exit 1; }
 
+build/layout/flexcode_core.gds: build/layout/source_array.gds build/layout/switch_core.gds
+
 build/layout/vss_drop.txt: layout/vss_drop.py layout/source_array.tcl build/layout/source_array.gds
-	$(PYTHON) $^ > $@ || { cat $@; rm -f $@; exit 1; }
+	$(PYTHON) layout/vss_drop.py layout/source_array.tcl > $@ || { cat $@; rm -f $@; exit 1; }
+	@cat $@
+
+# the same drop fed through the analog core's metal5 band from its vss pin
+build/layout/vss_drop_core.txt: layout/vss_drop.py layout/source_array.tcl layout/flexcode_core.tcl build/layout/flexcode_core.gds
+	$(PYTHON) layout/vss_drop.py layout/source_array.tcl layout/flexcode_core.tcl > $@ || { cat $@; rm -f $@; exit 1; }
 	@cat $@
 
 # xschem leaves the top cell's .subckt and .ends lines commented out

@@ -8,11 +8,13 @@ halves, switching = parts.halves, parts.switching
 modelled = bench.cpu_seconds()
 
 print(" ".join(f"trim_{name}={code}" for name, code in parts.trims.items()))
-print("half  current_uA  delay_ps  charge_fC  up_fC  down_fC  node_fF  node_V  tester_V")
+print("half  current_uA  delay_ps  charge_fC  up_fC  down_fC  node_fF  wire_fF  node_V  tester_V")
 for index, half in enumerate(model.HALVES):
     print(f"{half:4}  {halves.current[index] * 1e6:10.3f}  {halves.delay[index] * 1e12:8.2f}"
           f"  {halves.charge[index] * 1e15:9.3f}  {switching.up[half] * 1e15:7.2f}  {switching.down[half] * 1e15:7.2f}"
-          f"  {parts.capacitance[index] * 1e15:7.1f}  {parts.levels[index]:6.4f}  {parts.tester_levels[index]:8.4f}")
+          f"  {parts.capacitance[index] * 1e15:7.1f}  {parts.wire[index] * 1e15:7.1f}  {parts.levels[index]:6.4f}"
+          f"  {parts.tester_levels[index]:8.4f}")
+print(f"wire between the blocks on outp and outn: {parts.output_wire[0] * 1e15:.1f} and {parts.output_wire[1] * 1e15:.1f} fF")
 print(f"common delay from the falling clock edge to the load current: {switching.common_delay * 1e12:.2f} ps")
 
 # the parameters as read, for plots

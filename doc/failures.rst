@@ -431,3 +431,18 @@ With every driver's inner wiring removed from the extraction, the same deck stil
 the H tree's 192.3 um path is close to the shortest that reaches sixteen latches 24.5 um apart along
 a 399 um row with equal length. So 0.6 ns is out of reach with one buf_16 driving the latches' own
 clock inputs. The row stays pending at 0.718 ns, the second attempt, which is the one drawn.
+
+Landing vias with no cut
+------------------------
+The first LVS of flexcode_core found every half node split in two: the array's half buses and the
+pairs' rails were separate nets. Each drop's via3 at the landing was drawn 0.30 um tall, below the
+0.32 um that Magic needs for one via3 cut with its border, so the GDS held the metal3 and metal4 pads
+and no cut between them. The landing via3 is now 0.40 um tall, like the one on the bus, and LVS
+matches.
+
+Drop check handed the current core's GDS
+----------------------------------------
+The current core's drop rule passed all its prerequisites to vss_drop.py, which ignored the GDS
+after the script. Once the script took a second argument (the analog core's script, for the core's
+own drop map), it tried to read the GDS as Tcl and stopped, and the bus-swap fault's `make layout`
+failed before its LVS could run. The rule now names its arguments.

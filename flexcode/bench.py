@@ -300,6 +300,9 @@ def _instance(line):
 
 
 HALF_NET = re.compile(r"h\d[ab]")
+HALF_NAMES = tuple(f"{stage}{side}" for stage in range(1, STAGES + 1) for side in "ab")
+RAILS = ("avdd", "dvdd", "vss")
+LOAD_MODEL = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?")
 
 
 def switch_pairs(switching):
@@ -322,32 +325,142 @@ def switch_pairs(switching):
 
 
 def static_core(netlist):
-    """The analog core's DC path as a subcircuit flexcode_static for operating points: the array, loads and
-    wires from flexcode_core, the switch pairs from the switch_core that signoff supplies (drawn or not),
-    and each pair's gates at the rails that its open latch gives (gp follows the select, gn its complement).
+    """The analog core's DC path as a subcircuit flexcode_static for operating points, built from the
+    flexcode_core that signoff supplies: the array, loads and wiring, the switch pairs, and each pair's
+    gates at the rails that its open latch gives (gp follows the select, gn its complement).
 
     A latch that flips inside one operating-point step costs the solver about ten Newton iterations a
     code, and at skewed corners the step is cut back again and again, so the select buffers, clock
     buffer and latches are left out. They carry no current at DC, and the clocked benches keep them.
     The extraction's capacitors are left out too: they carry no current at DC either."""
-    core = _subckt("spice/flexcode.spice", "flexcode_core")
-    switching = _statements(Path(netlist).read_text(), "switch_core", "the sign-off netlist")
+    core = _statements(Path(netlist).read_text(), "flexcode_core", "the sign-off netlist")
     ports = core[0].split()[2:]
+    if "clk" not in ports:
+        raise SystemExit("flexcode_core has no clk port")
     ports.remove("clk")
+    hierarchical = any(_instance(line)[2] == "switch_core" for line in core[1:-1] if re.match(r"[xX]", line))
+    body = _schematic_static(core, netlist) if hierarchical else _extracted_static(core)
+    return "\n".join([f".subckt flexcode_static {' '.join(ports)}", *body, ".ends flexcode_static"])
+
+
+def _gate_sources(select):
+    """B sources for the pair gates, select(half) naming the net that carries each half's select."""
+    gates = []
+    for half in HALF_NAMES:
+        gates += [f"Bgp_{half} gp{half} vss V = v({select(half)})",
+                  f"Bgn_{half} gn{half} vss V = v(dvdd) - v({select(half)})"]
+    return gates
+
+
+def _schematic_static(core, netlist):
+    """The static core's body from the schematic: flexcode_core less its buffers and Xswitch, and the pairs
+    of the switch_core in the same netlist."""
+    switching = _statements(Path(netlist).read_text(), "switch_core", "the sign-off netlist")
     # the pairs keep switch_core's own net names, which holds while Xswitch connects port for port
-    wired = [line.split() for line in core if re.match(r"Xswitch\s", line)]
+    wired = [line.split() for line in core if re.match(r"Xswitch\s", line, re.I)]
     if [words[1:-1] for words in wired] != [switching[0].split()[2:]] or wired[0][-1] != "switch_core":
         raise SystemExit("flexcode_core must hold one Xswitch that connects switch_core port for port")
-    buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line)}
-    kept = [line for line in core[1:-1] if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line)]
+    buffered = {line.split()[6]: line.split()[1] for line in core if re.match(r"Xbuf_[ab]\d\s", line, re.I)}
+    kept = [line for line in core[1:-1]
+            if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line, re.I)]
     pairs = [f"Xpair_{name[1:]} {line.split(None, 1)[1]}" for name, _, line in switch_pairs(switching)]
-    gates = []
-    for stage in range(1, STAGES + 1):
-        for side in "ab":
-            select = buffered[f"d{stage}{side}"]
-            gates += [f"Bgp_{stage}{side} gp{stage}{side} vss V = v({select})",
-                      f"Bgn_{stage}{side} gn{stage}{side} vss V = v(dvdd) - v({select})"]
-    return "\n".join([f".subckt flexcode_static {' '.join(ports)}", *kept, *pairs, *gates, ".ends flexcode_static"])
+    if sorted(buffered) != sorted(f"d{half}" for half in HALF_NAMES):
+        raise SystemExit(f"flexcode_core buffers the selects onto {sorted(buffered)}, not d1a to d8b")
+    return [*kept, *pairs, *_gate_sources(lambda half: buffered[f"d{half}"])]
+
+
+def _extracted_static(core):
+    """The static core's body from the flat extraction. A pair is the devices between a half node and outp or
+    outn, and the one gate net that each side of it shares is replaced by gp1a, gn1a ... The logic is every
+    MOS with its drain or source on dvdd and all that is channel-connected to those through nets other than
+    the rails. The loads are renamed Xload_p1 ... Xload_n4 so that their currents can be read."""
+    devices, other = [], []
+    for line in core[1:-1]:
+        if not line.strip() or line.startswith("*") or re.match(r"[cC]", line):
+            continue
+        if re.match(r"[xXmM]", line):
+            devices.append((*_instance(line), line))
+        else:
+            other.append(line)
+
+    def channel(nets, model):
+        return (nets[0], nets[2]) if "fet" in model and len(nets) == 4 else ()
+
+    # pairs
+    sides = {}
+    for index, (name, nets, model, line) in enumerate(devices):
+        ends = set(channel(nets, model))
+        halves = [net for net in ends if HALF_NET.fullmatch(net)]
+        outputs = ends & {"outp", "outn"}
+        if halves and outputs:
+            sides.setdefault((halves[0][1:], outputs.pop()[3]), []).append(index)
+    gates = {key: {devices[index][1][1] for index in found} for key, found in sides.items()}
+    if sorted(sides) != sorted((half, side) for half in HALF_NAMES for side in "pn") or \
+            any(len(nets) != 1 for nets in gates.values()) or len(set().union(*gates.values())) != 32:
+        raise SystemExit(f"the extracted flexcode_core has pairs on {len(sides)} of the 32 half and output pairings, "
+                         f"with {len(set().union(*gates.values()))} gate nets, not 32 with one gate net each")
+    paired = {index for found in sides.values() for index in found}
+
+    # logic, by channel connection from dvdd
+    by_net = {}
+    for index, (name, nets, model, line) in enumerate(devices):
+        if index not in paired:
+            for net in channel(nets, model):
+                by_net.setdefault(net, []).append(index)
+    logic, reached = set(), set()
+    todo = [index for index in by_net.get("dvdd", [])]
+    while todo:
+        index = todo.pop()
+        if index in logic:
+            continue
+        logic.add(index)
+        for net in channel(devices[index][1], devices[index][2]):
+            if net in RAILS or net in reached:
+                continue
+            if HALF_NET.fullmatch(net) or net in ("outp", "outn"):
+                raise SystemExit(f"{devices[index][0]} of the logic reaches {net} through its channel")
+            reached.add(net)
+            todo += by_net[net]
+    driven = {net for key in gates for net in gates[key]}
+    if not driven <= reached:
+        raise SystemExit(f"no logic drives the pair gates {sorted(driven - reached)}")
+    inputs = {f"sel_{half[1]}{half[0]}" for half in HALF_NAMES} | {"clk"}
+    gated = {devices[index][1][1] for index in logic}
+    if not inputs <= gated:
+        raise SystemExit(f"the selects or clk {sorted(inputs - gated)} reach no logic gate")
+    # a device left on a net of the logic would float once the logic is gone
+    kept = [index for index in range(len(devices)) if index not in logic | paired]
+    stray = [devices[index][0] for index in kept if set(devices[index][1]) & ({"dvdd"} | inputs | reached)]
+    if stray:
+        raise SystemExit(f"devices {stray[:5]} touch dvdd, clk, a select or a net of the logic but are not in it")
+
+    # Loads. Magic writes a 5.73 um wide resistor as the kit's res_high_po_5p73, which only wraps
+    # res_high_po at that width, so the load is given res_high_po itself and its current is read at the
+    # same probe as the schematic's.
+    lines, loads = [], {"p": 0, "n": 0}
+    for index in kept:
+        name, nets, model, line = devices[index]
+        resistor = LOAD_MODEL.fullmatch(model)
+        if resistor and sorted(nets[:2]) in (["avdd", "outp"], ["avdd", "outn"]):
+            side = "p" if "outp" in nets[:2] else "n"
+            loads[side] += 1
+            values = line.split()[len(nets) + 2:]
+            if resistor[1]:
+                values = [f"w={resistor[1]}.{resistor[2]}", *[value for value in values if not value.startswith("w=")]]
+            line = " ".join([f"Xload_{side}{loads[side]}", *nets, "sky130_fd_pr__res_high_po", *values])
+        lines.append(line)
+    if loads != {"p": 4, "n": 4}:
+        raise SystemExit(f"the extracted flexcode_core has {loads['p']} and {loads['n']} loads on outp and outn, "
+                         "not 4 and 4")
+
+    pairs = []
+    for (half, side), found in sides.items():
+        for index in found:
+            name, nets, model, line = devices[index]
+            words = line.split()
+            words[2] = f"g{side}{half}"
+            pairs.append(" ".join([f"Xpair_{name[1:]}", *words[1:]]))
+    return [*other, *lines, *pairs, *_gate_sources(lambda half: f"sel_{half[1]}{half[0]}")]
 
 
 def op_deck(run):

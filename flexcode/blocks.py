@@ -45,11 +45,11 @@ class BlockError(RuntimeError):
 # lines of the macro's own netlist
 
 def core_lines(pattern):
-    """Lines of the flexcode_core subcircuit whose instance name matches pattern, with vss as ground."""
-    text = (bench.ROOT / "spice/flexcode.spice").read_text()
+    """Lines of the flexcode_core schematic whose instance name matches pattern, with vss as ground."""
+    text = (bench.ROOT / "spice/flexcode_core.spice").read_text()
     body = re.search(r"(?ms)^\.subckt flexcode_core\b.*?^\.ends flexcode_core", text)
     if not body:
-        raise BlockError("spice/flexcode.spice has no flexcode_core subcircuit")
+        raise BlockError("spice/flexcode_core.spice has no flexcode_core subcircuit")
     statements = re.sub(r"\n\+", " ", body[0]).splitlines()
     lines = [re.sub(r"\bvss\b", "0", line) for line in statements if re.match(pattern, line)]
     if not lines:
@@ -68,15 +68,36 @@ def spice_number(word):
     return float(match[1]) * scale
 
 
-def wire_capacitance():
-    """The macro's estimated wire on each half node, by half."""
-    found = {}
-    for line in core_lines(r"Cwire_h\d[ab]\s"):
-        name, node, ground, value = line.split()[:4]
-        found[node[1:]] = spice_number(value)
-    if set(found) != set(model.HALVES):
-        raise BlockError(f"wire estimates for halves {sorted(found)}, not all 16")
-    return np.array([found[half] for half in model.HALVES])
+def node_capacitance(statements, nodes):
+    """Sum of the capacitors on each of nodes in a subcircuit's statements, coupling capacitors included."""
+    found = dict.fromkeys(nodes, 0.0)
+    for line in statements[1:-1]:
+        if re.match(r"[cC]", line):
+            words = line.split()
+            for node in set(words[1:3]) & set(found):
+                found[node] += spice_number(words[3])
+    return found
+
+
+def wire_capacitance(netlist):
+    """Capacitance of the wiring between the drawn blocks, on each half node (by half) and on outp and outn.
+
+    It is read from the extractions that signoff supplies: the sum of the capacitors on each node in the flat
+    flexcode_core, less the sum on the same node in the source_array and switch_core extractions, which
+    the block simulations already hold. Coupling capacitors count whole on both of their nodes. With
+    --schematic, flexcode_core is hierarchical and holds no wiring, so the wire is zero."""
+    text = Path(netlist).read_text()
+    core = bench._statements(text, "flexcode_core", "the sign-off netlist")
+    if any(bench._instance(line)[2] == "switch_core" for line in core[1:-1] if re.match(r"[xX]", line)):
+        return np.zeros(len(model.HALVES)), np.zeros(2)
+    nodes = [f"h{half}" for half in model.HALVES] + ["outp", "outn"]
+    whole = node_capacitance(core, nodes)
+    if not all(whole[node] > 0 for node in nodes):
+        raise BlockError(f"the extracted flexcode_core has no capacitors on {[n for n in nodes if whole[n] <= 0]}")
+    blocks = [node_capacitance(bench._statements(text, name, "the sign-off netlist"), nodes)
+              for name in ("source_array", "switch_core")]
+    wire = {node: whole[node] - sum(block[node] for block in blocks) for node in nodes}
+    return np.array([wire[f"h{half}"] for half in model.HALVES]), np.array([wire["outp"], wire["outn"]])
 
 
 # source array with its bias and trim DACs
@@ -233,10 +254,11 @@ def _pwl(points):
     return "pwl(" + " ".join(f"{time:.5g} {{vdd*{level}}}" for time, level in points) + ")"
 
 
-def switching_deck(run, capacitance, name="switching", levels_only=False):
+def switching_deck(run, capacitance, name="switching", levels_only=False, output_wire=(0.0, 0.0)):
     """The switching core as the macro instances it, with its select buffers and output loads, fed by
     ideal half currents. A transient at the corner writes each half's current into the outputs, the
-    load currents, the clock at the pin and the half nodes.
+    load currents, the clock at the pin and the half nodes. capacitance goes on the half nodes and
+    output_wire on outp and outn, where each is above zero.
 
     With levels_only, a short transient at the corner and one at the tester's conditions write the half
     nodes alone. These levels don't depend on the node capacitance, so this run can go before the
@@ -274,7 +296,8 @@ def switching_deck(run, capacitance, name="switching", levels_only=False):
         sources.append(f"Vsel_{half} sel_{half[-1]}{half[0]} 0 {_pwl(points)}")
 
     halves = [f"Ihalf_{half} h{half} 0 {current:.6g}" for half, current in zip(model.HALVES, NOMINAL)]
-    nodes = [f"Chalf_{half} h{half} 0 {value:.4g}" for half, value in zip(model.HALVES, capacitance)]
+    nodes = [f"Chalf_{half} h{half} 0 {value:.4g}" for half, value in zip(model.HALVES, capacitance) if value > 0]
+    nodes += [f"Cwire_{side} out{side} 0 {value:.4g}" for side, value in zip("pn", output_wire) if value > 0]
     return "\n".join([
         f"* FlexCode switching core at {run.corner}",
         f".include {run.header}",
@@ -290,7 +313,7 @@ def switching_deck(run, capacitance, name="switching", levels_only=False):
         *[re.sub(r"\bswitch_core$", "switch_core_sensed", line) for line in core_lines(r"Xswitch\s")],
         *halves,
         *nodes,
-        *core_lines(r"(Xload_[pn]\d|Cwire_out[pn])\s"),
+        *core_lines(r"Xload_[pn]\d\s"),
         "Cload_p outp 0 2p",
         "Cload_n outn 0 2p",
         ".control",
@@ -376,10 +399,10 @@ def _batch(run, text, name, minutes):
         raise BlockError(f"ngspice failed on {deck} ({errors[0] if errors else f'exit {done.returncode}'}); see {log}")
 
 
-def run_levels(run, name="switching_levels", minutes=5):
+def run_levels(run, wire, name="switching_levels", minutes=5):
     """The half nodes' levels in the switching core at rest, at the corner and at the tester's conditions.
-    The node capacitance is the wire estimate alone, since the levels don't depend on it."""
-    _batch(run, switching_deck(run, wire_capacitance(), name, levels_only=True), name, minutes)
+    The half nodes carry the wire alone, since the levels don't depend on their capacitance."""
+    _batch(run, switching_deck(run, wire[0], name, levels_only=True, output_wire=wire[1]), name, minutes)
     nodes = [f"h{half}" for half in model.HALVES]
     found = []
     for path in (run.folder / f"{name}.txt", run.folder / f"{name}_tester.txt"):
@@ -388,9 +411,9 @@ def run_levels(run, name="switching_levels", minutes=5):
     return tuple(found)
 
 
-def run_switching(run, capacitance, name="switching", minutes=10):
+def run_switching(run, capacitance, output_wire, name="switching", minutes=10):
     """The switching run. Returns the Switching record and the half nodes' levels at the corner."""
-    _batch(run, switching_deck(run, capacitance, name), name, minutes)
+    _batch(run, switching_deck(run, capacitance, name, output_wire=output_wire), name, minutes)
     nodes = [f"h{half}" for half in model.HALVES]
     columns = measure.read_columns(run.folder / f"{name}.txt", ["clk", *LOADS, *SENSES, *nodes])
     loads = [np.abs(columns[load]) for load in LOADS]
@@ -408,7 +431,8 @@ class Blocks:
 
     A short switching run gives the levels of the half nodes with nominal half currents, at the corner and
     at the tester's conditions. The array's half nodes are held at those levels for the node capacitance,
-    the trim and the currents at the corner, and the full switching run takes that capacitance."""
+    the trim and the currents at the corner, and the full switching run takes that capacitance with the
+    wiring between the blocks (wire_capacitance) on the half nodes and outputs."""
 
     def __init__(self, run, session):
         self.cpu = {}
@@ -417,13 +441,16 @@ class Blocks:
         self.cpu["array load"] = bench.cpu_seconds() - start
 
         start = bench.cpu_seconds()
-        self.levels, self.tester_levels = run_levels(run)
+        self.wire, self.output_wire = wire_capacitance(run.netlist)
+        self.levels, self.tester_levels = run_levels(run, (self.wire, self.output_wire))
         self.array.set_conditions(run.vdd, run.temp, self.levels)
-        self.capacitance = self.array.capacitances() + wire_capacitance()
+        self.capacitance = self.array.capacitances() + self.wire
+        if np.any(self.capacitance <= 0):
+            raise BlockError(f"a half node reads no capacitance with the wire: {self.capacitance}")
         self.cpu["half node levels and capacitance"] = bench.cpu_seconds() - start
 
         start = bench.cpu_seconds()
-        self.switching, levels = run_switching(run, self.capacitance)
+        self.switching, levels = run_switching(run, self.capacitance, self.output_wire)
         moved = np.abs(levels - self.levels)
         if np.max(moved) > LEVEL_TOLERANCE:
             half = model.HALVES[int(np.argmax(moved))]

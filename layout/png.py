@@ -11,6 +11,8 @@ STYLE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayou
 
 # diffusion, tap, poly, li, met1, met2, met3 and their vias
 SHOWN = {(65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (68, 44), (69, 44)}
+# the analog core's bus drops and output overlays are on metal4
+SHOWN_CORE = SHOWN | {(71, 20)}
 
 
 def main(cell="source_array", width=1000, height=760):
@@ -26,8 +28,9 @@ def main(cell="source_array", width=1000, height=760):
     view.load_layer_props(str(STYLE))
     view.max_hier()
 
+    shown = SHOWN_CORE if cell == "flexcode_core" else SHOWN
     for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
+        layer.visible = (layer.source_layer, layer.source_datatype) in shown
 
     view.zoom_fit()
     view.save_image(str(png), width, height)

@@ -138,14 +138,14 @@ proc driver {size} {
         set devices {
             {1 p 60 5 xp dvdd gp}     {1 n 10 1 xp vss gp}
             {2 p 12 1 q dvdd xp}      {2 n 12 1 q vss xp}
-            {3 p 16 1 db dvdd sq}     {3 n 6 1 db vss nq}
-            {4 p 6 1 clk sq q}        {4 n 1.9 1 clkb nq q}
+            {3 p 16 1 db dvdd sq}     {3 n 12 1 db vss nq}
+            {4 p 12 1 clk sq q}       {4 n 3.8 1 clkb nq q}
             {5 n 0.42 1 qb vss q}
-            {7 p 2.5 1 clk dvdd clkb} {7 n 1.25 1 clk vss clkb}
+            {7 p 5 1 clk dvdd clkb}   {7 n 2.5 1 clk vss clkb}
             {8 p 0.84 1 d dvdd db}    {8 n 0.42 1 d vss db}
             {10 n 0.42 1 q vss qb}
-            {11 p 6 1 clk sqb qb}     {11 n 1.9 1 clkb nqb qb}
-            {12 p 16 1 d dvdd sqb}    {12 n 6 1 d vss nqb}
+            {11 p 12 1 clk sqb qb}    {11 n 3.8 1 clkb nqb qb}
+            {12 p 16 1 d dvdd sqb}    {12 n 12 1 d vss nqb}
             {13 p 12 1 qb dvdd xn}    {13 n 12 1 qb vss xn}
             {14 p 60 5 xn dvdd gn}    {14 n 10 1 xn vss gn}
         }
@@ -153,14 +153,14 @@ proc driver {size} {
         set devices {
             {1 p 48 4 xp dvdd gp}     {1 n 8 1 xp vss gp}
             {2 p 9.6 1 q dvdd xp}     {2 n 9.6 1 q vss xp}
-            {3 p 12.8 1 db dvdd sq}   {3 n 4.8 1 db vss nq}
-            {4 p 4.8 1 clk sq q}      {4 n 1.5 1 clkb nq q}
+            {3 p 12.8 1 db dvdd sq}   {3 n 9.6 1 db vss nq}
+            {4 p 9.6 1 clk sq q}      {4 n 3 1 clkb nq q}
             {5 n 0.42 1 qb vss q}
-            {7 p 2 1 clk dvdd clkb}   {7 n 1 1 clk vss clkb}
+            {7 p 4 1 clk dvdd clkb}   {7 n 2 1 clk vss clkb}
             {8 p 0.84 1 d dvdd db}    {8 n 0.42 1 d vss db}
             {10 n 0.42 1 q vss qb}
-            {11 p 4.8 1 clk sqb qb}   {11 n 1.5 1 clkb nqb qb}
-            {12 p 12.8 1 d dvdd sqb}  {12 n 4.8 1 d vss nqb}
+            {11 p 9.6 1 clk sqb qb}   {11 n 3 1 clkb nqb qb}
+            {12 p 12.8 1 d dvdd sqb}  {12 n 9.6 1 d vss nqb}
             {13 p 9.6 1 qb dvdd xn}   {13 n 9.6 1 qb vss xn}
             {14 p 48 4 xn dvdd gn}    {14 n 8 1 xn vss gn}
         }
@@ -353,36 +353,73 @@ absolute {
     tag outn metal3 0.5 [expr {([lindex $outn_bus 0] + [lindex $outn_bus 1]) / 2.0}]
 }
 
-# clock buffer from the kit's own layout, with a tap cell on each side
+# Clock buffers from the kit's own layout, four in a row with a tap cell on each side of each.
+# One buf_16 took 0.28 ns at ss_cold into the tree's wire and the latches' clock gates, so four
+# drive the tree in parallel.
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-set buffer_x [expr {$centre - 9.89}]
+set buffers 4
+set buffer_step 10.58
 set buffer_y -7.72
-foreach {cell x} [list sky130_fd_sc_hd__buf_16 $buffer_x sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$buffer_x - 0.46}] \
-                      sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$buffer_x + 10.12}]] {
+# outputs (X at 9.89 in the cell) placed symmetrically about the centre
+set buffer_x [expr {$centre - 9.89 - ($buffers - 1) / 2.0 * $buffer_step}]
+set cells {}
+for {set k 0} {$k < $buffers} {incr k} {
+    set x [expr {$buffer_x + $k * $buffer_step}]
+    lappend cells sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$x - 0.46}] sky130_fd_sc_hd__buf_16 $x
+}
+lappend cells sky130_fd_sc_hd__tapvpwrvgnd_1 [expr {$x + 10.12}]
+foreach {cell x} $cells {
     box [format %.3fum $x] [format %.3fum $buffer_y] [format %.3fum $x] [format %.3fum $buffer_y]
     getcell $cell
 }
 
 absolute {
     # buffer pins A and X onto metal2
-    foreach {pin x y} {A 1.53 1.105 X 9.805 1.105} {
-        set x [expr {$buffer_x + $x}]
-        set y [expr {$buffer_y + $y}]
-        rect mcon $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
-        rect m1 [expr {$x - 0.075}] [expr {$y - 0.105}] [expr {$x + 0.245}] [expr {$y + 0.275}]
-        rect via1 [expr {$x - 0.045}] [expr {$y - 0.045}] [expr {$x + 0.215}] [expr {$y + 0.215}]
-        dict set buffer_pin $pin [list [expr {$x + 0.085}] [expr {$y + 0.085}]]
+    set buffer_pins {}
+    for {set k 0} {$k < $buffers} {incr k} {
+        foreach {pin x y} {A 1.53 1.105 X 9.805 1.105} {
+            set x [expr {$buffer_x + $k * $buffer_step + $x}]
+            set y [expr {$buffer_y + $y}]
+            rect mcon $x $y [expr {$x + 0.17}] [expr {$y + 0.17}]
+            rect m1 [expr {$x - 0.075}] [expr {$y - 0.105}] [expr {$x + 0.245}] [expr {$y + 0.275}]
+            rect via1 [expr {$x - 0.045}] [expr {$y - 0.045}] [expr {$x + 0.215}] [expr {$y + 0.215}]
+            lappend buffer_pins $pin [expr {$x + 0.085}] [expr {$y + 0.085}]
+        }
     }
-    lassign [dict get $buffer_pin A] x y
-    rect m2 [expr {$x - 0.14}] -9.0 [expr {$x + 0.14}] [expr {$y + 0.16}]
-    tag clk metal2 $x -8.8
+
+    # inputs joined on a metal3 bar under the cells, with the clk pin where the single buffer had its A
+    set pin_y [expr {$buffer_y + 1.19}]
+    set inputs [lmap {pin x y} $buffer_pins { if {$pin ne "A"} continue; set x }]
+    set input_bar -8.5
+    rect m3 [expr {[lindex $inputs 0] - 0.2}] [expr {$input_bar - 0.2}] [expr {[lindex $inputs end] + 0.2}] [expr {$input_bar + 0.2}]
+    set clk_pin [expr {$centre - 8.275}]
+    foreach x [concat $inputs $clk_pin] {
+        set top [expr {$x == $clk_pin ? $input_bar + 0.2 : $pin_y + 0.16}]
+        set bottom [expr {$x == $clk_pin ? -9.0 : $input_bar - 0.2}]
+        rect m2 [expr {$x - 0.14}] $bottom [expr {$x + 0.14}] $top
+        rect via2 [expr {$x - 0.14}] [expr {$input_bar - 0.14}] [expr {$x + 0.14}] [expr {$input_bar + 0.14}]
+    }
+    tag clk metal2 $clk_pin -8.8
+
+    # Outputs joined on a metal3 bar over the cells, whose midpoint is the tree's root. The four
+    # feeds mirror each other about the centre, so the tree's balance holds from the bar on.
+    set outputs [lmap {pin x y} $buffer_pins { if {$pin ne "X"} continue; set x }]
+    foreach left $outputs right [lreverse $outputs] {
+        if {abs($left + $right - 2 * $centre) > 0.001} { error "buffer outputs at $left and $right are not mirrored about $centre" }
+    }
+    set root $centre
+    set root_y -5.0
+    rect m3 [expr {[lindex $outputs 0] - 0.2}] [expr {$root_y - 0.2}] [expr {[lindex $outputs end] + 0.2}] [expr {$root_y + 0.2}]
+    foreach x [concat $outputs $root] {
+        set bottom [expr {$x == $root ? $root_y - 0.2 : $pin_y - 0.16}]
+        rect m2 [expr {$x - 0.14}] $bottom [expr {$x + 0.14}] [expr {$root_y + 0.2}]
+        rect via2 [expr {$x - 0.14}] [expr {$root_y - 0.14}] [expr {$x + 0.14}] [expr {$root_y + 0.14}]
+    }
 
     # Clock tree: an H tree over the sixteen latches, four levels on metal3 joined by metal2. Every
-    # latch sees the same drawn path from the buffer (the same horizontal and vertical lengths, in
+    # latch sees the same drawn path from the root (the same horizontal and vertical lengths, in
     # the same order of layers and vias), so the tree is balanced exactly as drawn.
     set levels {-4.0 -3.0 -2.0 -1.0}
-    lassign [dict get $buffer_pin X] root root_y
-    if {abs($root - $centre) > 0.001} { error "clock root at $root, not at the centre $centre" }
     set nodes [list $root]
     set from $root_y
     set below 0.16
@@ -416,7 +453,7 @@ absolute {
     }
     foreach x $nodes { rect m2 [expr {$x - 0.14}] [expr {$from - 0.2}] [expr {$x + 0.14}] 0.2 }
     set path [expr {$path - $from}]
-    puts [format "switch_core: clock path %.2f um from the buffer to every latch" $path]
+    puts [format "switch_core: clock path %.2f um from the buffers' bar to every latch" $path]
     tag clk_drv metal2 $root [expr {$root_y + 1.0}]
 
     # d inputs down to the bottom edge

@@ -1,6 +1,7 @@
-"""Usage: vss_drop.py layout/source_array.tcl
+"""Usage: vss_drop.py layout/source_array.tcl [layout/flexcode_core.tcl]
 
-Ground drop of the drawn current core at full current, from the strap geometry of the layout script.
+Ground drop of the drawn current core at full current, from the strap geometry of the layout script,
+against the metal5 plate's bottom edge, or with the analog core's script against the core's vss pin.
 """
 
 import re
@@ -173,14 +174,45 @@ def build(values, rows, zones):
             net.resistor(("m5", "left", row), ("p", 0, row), 1e-6)
             net.resistor(("m5", "right", row), ("p", len(plate_x) - 1, row), 1e-6)
     grounded = [("p", j, -len(below)) for j in range(len(plate_x))]
-    return net, grounded, slot
+    return net, grounded, slot, plate_x, floor
+
+
+# In the analog core, a metal5 band over the trim channel holds the plate's bottom edge and runs to
+# the vss pin on the core's left edge, where the band's end is taken as held at vss. The switching
+# core's return joins the band at that end, so it adds nothing to the array's drop.
+def add_band(net, edge, plate_x, floor, core):
+    needed = ["array_x", "array_y", "edge_left", "band_bottom"]
+    missing = [name for name in needed if name not in core]
+    if missing:
+        raise SystemExit(f"vss_drop: the analog core's script does not give {', '.join(missing)}")
+    left = core["edge_left"] - core["array_x"]
+    top = floor + 1.0
+    bottom = core["band_bottom"] - core["array_y"]
+    step = plate_x[2] - plate_x[1]
+    columns = sorted(set(plate_x) | {left + step * k for k in range(int((plate_x[0] - left) / step) + 1)})
+    rows = list(numpy.linspace(bottom, top, 7))
+    for i, x in enumerate(columns):
+        for k, y in enumerate(rows):
+            if i + 1 < len(columns):
+                net.resistor(("b", i, k), ("b", i + 1, k), SHEET["m5"] * (columns[i + 1] - x) / (rows[1] - rows[0]))
+            if k + 1 < len(rows):
+                span = (columns[min(i + 1, len(columns) - 1)] - columns[max(i - 1, 0)]) / 2
+                net.resistor(("b", i, k), ("b", i, k + 1), SHEET["m5"] * (rows[1] - rows[0]) / span)
+    for j, x in enumerate(plate_x):
+        net.resistor(edge[j], ("b", columns.index(x), len(rows) - 1), 1e-6)
+    return [("b", 0, k) for k in range(len(rows))]
 
 
 def main(argv):
     if len(argv) < 2:
         raise SystemExit(__doc__)
     values, rows, zones = read_layout(argv[1])
-    net, grounded, slot = build(values, rows, zones)
+    net, grounded, slot, plate_x, floor = build(values, rows, zones)
+    reference = "the metal5 plate's bottom edge"
+    if len(argv) > 2:
+        core = {name: float(value) for name, value in re.findall(r"^set (\w+) (-?[0-9.]+)\s*$", open(argv[2]).read(), re.M)}
+        grounded = add_band(net, grounded, plate_x, floor, core)
+        reference = "the analog core's vss pin"
     volts = net.solve(grounded)
     grid = int(values["grid"])
 
@@ -199,7 +231,7 @@ def main(argv):
     shift = array_mean - reference_mean
     full_scale_pct = -GM_OVER_ID * shift * 1e-3 * 100
 
-    print(f"vss drop at full current over {len(net.index)} nodes (mV against the metal5 plate's bottom edge)")
+    print(f"vss drop at full current over {len(net.index)} nodes (mV against {reference})")
     print(f"  peak            {peak:7.3f}  (limit {PEAK_LIMIT_MV})")
     print(f"  array mean      {array_mean:7.3f}")
     print(f"  reference mean  {reference_mean:7.3f}  ({shift:+.3f} against the array, limit {REFERENCE_LIMIT_MV})")

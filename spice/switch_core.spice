@@ -5,8 +5,11 @@
 + h1a h1b h2a h2b h3a h3b h4a h4b
 + h5a h5b h6a h6b h7a h7b h8a h8b outp outn dvdd vss
 
-* clock buffer, into the balanced tree to the sixteen latches
-Xbuf_clk clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
+* four clock buffers in parallel, into the balanced tree to the sixteen latches
+Xbuf_clk1 clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
+Xbuf_clk2 clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
+Xbuf_clk3 clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
+Xbuf_clk4 clk vss vss dvdd dvdd clk_drv sky130_fd_sc_hd__buf_16
 
 * latches, the large one for stage 1
 Xdrv_1a d1a clk_drv gp1a gn1a dvdd vss switch_driver_large

@@ -332,8 +332,8 @@ def test_block_decks_take_the_macro_as_it_is_instanced():
     assert not any(re.search(r"\bvss\b", line) for line in array)
     switch = blocks.core_lines(r"Xswitch\s")
     assert len(switch) == 1 and switch[0].endswith("outp outn dvdd 0 switch_core") and "+" not in switch[0]
-    loads = blocks.core_lines(r"(Xload_[pn]\d|Cwire_out[pn])\s")
-    assert len(loads) == 10 and all("res_high_po W=5.73 L=2.24" in line for line in loads if line.startswith("X"))
+    loads = blocks.core_lines(r"Xload_[pn]\d\s")
+    assert len(loads) == 8 and all("res_high_po W=5.73 L=2.24" in line for line in loads)
     with pytest.raises(blocks.BlockError):
         blocks.core_lines(r"Xnothing\s")
 
@@ -355,11 +355,36 @@ def test_block_decks_hold_what_the_model_needs(tmp_path):
     assert len(re.findall(r"(?m)^Xbuf_[ab]\d sel_[ab]\d 0 0 dvdd dvdd d\d[ab] sky130_fd_sc_hd__buf_2$", switching)) == 16
     assert "Xdrive_clk clk_src 0 0 bench bench clk sky130_fd_sc_hd__buf_4" in switching
     assert len(re.findall(r"(?m)^Xload_[pn]\d avdd out[pn] 0 sky130_fd_pr__res_high_po", switching)) == 8
+    assert not re.search(r"(?m)^Cwire_", switching)
+    wired = blocks.switching_deck(run, np.r_[0.0, np.full(15, 100e-15)], output_wire=(40e-15, 0.0))
+    assert "Chalf_1a" not in wired and "Chalf_1b h1b 0 1e-13" in wired
+    assert "Cwire_p outp 0 4e-14" in wired and "Cwire_n" not in wired
 
 
-def test_wire_on_the_half_nodes():
-    wire = blocks.wire_capacitance()
-    assert wire[0] == pytest.approx(60e-15) and wire[8] == pytest.approx(60e-15) and wire[7] == pytest.approx(20e-15)
+def test_wire_is_the_core_less_its_blocks(tmp_path, extracted_flexcode_core, extracted_switch_core):
+    array = ("* source_array, extracted by Magic\n.subckt source_array h1a h1b avdd vss\n"
+             "X0 h1a vcas net_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5\nC0 h1a vss 70f\nC1 h1a h1b 0.5f\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(array + extracted_switch_core + extracted_flexcode_core)
+    halves, outputs = blocks.wire_capacitance(netlist)
+    # h1a: 100 + 2 fF in the core, 70 + 0.5 in the array; outp: 30 fF in the core, 1 in switch_core
+    assert halves[0] == pytest.approx(31.5e-15) and halves[1] == pytest.approx(101.5e-15)
+    assert halves[15] == pytest.approx(100e-15)
+    assert outputs[0] == pytest.approx(29e-15) and outputs[1] == pytest.approx(30e-15)
+    # a core with no capacitor on a node is no extraction
+    netlist.write_text(array + extracted_switch_core + extracted_flexcode_core.replace("C17 outp vss 3e-14\n", ""))
+    with pytest.raises(blocks.BlockError):
+        blocks.wire_capacitance(netlist)
+
+
+def test_no_wire_on_the_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((bench.ROOT / "spice/flexcode_core.spice").read_text())
+    halves, outputs = blocks.wire_capacitance(netlist)
+    assert not np.any(halves) and not np.any(outputs) and halves.size == 16
+
+
+def test_spice_numbers():
     assert blocks.spice_number("2.5p") == pytest.approx(2.5e-12)
     assert blocks.spice_number("1meg") == pytest.approx(1e6)
     assert blocks.spice_number("1.3067e-13") == pytest.approx(1.3067e-13)

@@ -11,13 +11,13 @@ C {devices/iopin.sym} 0 -360 0 0 {name=p3 lab=gp}
 C {devices/iopin.sym} 0 -340 0 0 {name=p4 lab=gn}
 C {devices/iopin.sym} 0 -320 0 0 {name=p5 lab=dvdd}
 C {devices/iopin.sym} 0 -300 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPC L=0.15 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MPC L=0.15 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l1 lab=clkb}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=clk}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l3 lab=dvdd}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=dvdd}
-T {clkb rise opens the NMOS side, grown with the latch so the gates still cross high} 140 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MNC L=0.15 W=1.25 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {clkb rise opens the NMOS side, doubled with the clocked devices so the gates still cross high} 140 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 0 {name=MNC L=0.15 W=2.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 -230 0 0 {name=l5 lab=clkb}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l6 lab=clk}
 C {devices/lab_pin.sym} 520 -170 0 0 {name=l7 lab=vss}
@@ -41,48 +41,48 @@ C {devices/lab_pin.sym} 180 50 0 0 {name=l18 lab=db}
 C {devices/lab_pin.sym} 220 20 0 0 {name=l19 lab=dvdd}
 C {devices/lab_pin.sym} 220 50 0 0 {name=l20 lab=dvdd}
 T {wide data device, pulls q and its 10 fF of extracted wire up well ahead of qb falling} 140 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 50 0 0 {name=MPQ2 L=0.15 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 50 0 0 {name=MPQ2 L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 80 0 0 {name=l21 lab=q}
 C {devices/lab_pin.sym} 480 50 0 0 {name=l22 lab=clk}
 C {devices/lab_pin.sym} 520 20 0 0 {name=l23 lab=sq}
 C {devices/lab_pin.sym} 520 50 0 0 {name=l24 lab=dvdd}
-T {clock device next to q, wide so the rising gate leads} 440 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MNQ2 L=0.15 W=1.9 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {clock device next to q, doubled for clock to switch at ss_cold, the four root buffers carry its gate} 440 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 50 0 0 {name=MNQ2 L=0.15 W=3.8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 20 0 0 {name=l25 lab=q}
 C {devices/lab_pin.sym} 780 50 0 0 {name=l26 lab=clkb}
 C {devices/lab_pin.sym} 820 80 0 0 {name=l27 lab=nq}
 C {devices/lab_pin.sym} 820 50 0 0 {name=l28 lab=vss}
-T {clock device next to q, this path sets the crossing} 740 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MNQ1 L=0.15 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {clock device next to q, this path sets the crossing, doubled with MPQ2 so the rising gate still leads} 740 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 50 0 0 {name=MNQ1 L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 20 0 0 {name=l29 lab=nq}
 C {devices/lab_pin.sym} 1080 50 0 0 {name=l30 lab=db}
 C {devices/lab_pin.sym} 1120 80 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1120 50 0 0 {name=l32 lab=vss}
-T {data device under the clocked pull-down, scaled with MPQ1 for the 10 fF of extracted q wire} 1040 100 0 0 0.2 0.2 {}
+T {data device under the clocked pull-down, doubled with MNQ2, a static d load only} 1040 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MPB1 L=0.15 W=16 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l33 lab=sqb}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l34 lab=d}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l35 lab=dvdd}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l36 lab=dvdd}
 T {wide data device, pulls qb and its 10 fF of extracted wire up well ahead of q falling} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPB2 L=0.15 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 500 300 0 0 {name=MPB2 L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 520 330 0 0 {name=l37 lab=qb}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l38 lab=clk}
 C {devices/lab_pin.sym} 520 270 0 0 {name=l39 lab=sqb}
 C {devices/lab_pin.sym} 520 300 0 0 {name=l40 lab=dvdd}
-T {clock device next to qb, wide so the rising gate leads} 440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNB2 L=0.15 W=1.9 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {clock device next to qb, doubled for clock to switch at ss_cold, the four root buffers carry its gate} 440 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MNB2 L=0.15 W=3.8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=qb}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l42 lab=clkb}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l43 lab=nqb}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
-T {clock device next to qb, this path sets the crossing} 740 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MNB1 L=0.15 W=6 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {clock device next to qb, this path sets the crossing, doubled with MPB2 so the rising gate still leads} 740 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=MNB1 L=0.15 W=12 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1120 270 0 0 {name=l45 lab=nqb}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l46 lab=d}
 C {devices/lab_pin.sym} 1120 330 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l48 lab=vss}
-T {data device under the clocked pull-down, scaled with MPB1 for the 10 fF of extracted qb wire} 1040 350 0 0 0.2 0.2 {}
+T {data device under the clocked pull-down, doubled with MNB2, a static d load only} 1040 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 550 0 0 {name=MNK1 L=0.15 W=0.42 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 220 520 0 0 {name=l49 lab=qb}
 C {devices/lab_pin.sym} 180 550 0 0 {name=l50 lab=q}

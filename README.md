@@ -131,7 +131,7 @@ sign-off tool, `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the cells, builds the coder and the layout, plays the 52-code ramp through the whole macro at tt, prints the tracking error and writes build/ramp.png |
-| `make layout` | draws the current core (source_array) and the switching core (switch_core) with Magic into build/layout, and prints the current core's vss drop map |
+| `make layout` | draws the current core (source_array), the switching core (switch_core) and the analog core around them (flexcode_core) with Magic into build/layout, and prints the current core's vss drop map, alone and fed through the analog core's straps |
 | `make flow` | runs the coder through the stock OpenROAD flow on sky130hd into build/flow, with its routed netlist in kit cells |
 | `make plots` | writes the datasheet's plots from the last `signoff run` of the macro |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
@@ -145,11 +145,11 @@ time and prints the pending list.
 | folder | holds |
 |---|---|
 | xschem/ | leaf cells: bias (mirror, shift stack and decoupling), unit_source, half_source, trim_dac, switch drivers and pairs |
-| spice/ | source_array.spice (the current core: bias, reference units, array and trim DACs), switch_core.spice (clock buffer, drivers and pairs), flexcode.spice (top level with loads and the wire estimates between the drawn cores), coder.spice (d_cosim wrapper) |
-| layout/ | source_array.tcl and switch_core.tcl (the Magic scripts of the two drawn cores), vss_drop.py (the current core's ground drop map from the drawn straps), png.py (`png.py [CELL [WIDTH HEIGHT]]` writes doc/CELL_layout.png) |
+| spice/ | source_array.spice (the current core: bias, reference units, array and trim DACs), switch_core.spice (clock buffers, drivers and pairs), flexcode_core.spice (the analog core: select buffers, both cores and the loads), flexcode.spice (top level with the coder), coder.spice (d_cosim wrapper) |
+| layout/ | source_array.tcl, switch_core.tcl and flexcode_core.tcl (the Magic scripts of the two drawn cores and of the analog core that assembles them), vss_drop.py (the current core's ground drop map from the drawn straps), png.py (`png.py [CELL [WIDTH HEIGHT]]` writes doc/CELL_layout.png) |
 | rtl/ | rsd_coder.sv and its d_cosim wrapper |
 | flow/ | the coder's OpenROAD configuration, constraint.sdc and run.sh |
 | benches/ | whole-macro benches, block benches, the current core's array bench, the switching core's core bench (benches/core.sp, written by benches/make_core.py) and the crossing corners |
 | flexcode/ | coding reference, measurements, trim routine, error model and its block simulations, bench helpers |
-| signoff/ | flexcode, source_array, switch_core, flexcode_core and macro limits (locked copies), flexcode.toml, source_array.toml, switch_core.toml, pending |
+| signoff/ | flexcode, source_array, switch_core, flexcode_core and macro limits (locked copies), flexcode.toml, source_array.toml, switch_core.toml, flexcode_core.toml, pending |
 | doc/ | datasheet and its plot generator, design review table, design failures, corners and crossings |
