@@ -183,6 +183,38 @@ the mirror ratio asks, and the trimmed halves' own mean drops move their current
 Both are far inside the array current row and the INL budget, and the figures hold for a ground that
 is fed at the plate's bottom edge.
 
+In the analog core the plate's bottom edge is held by a metal5 band, 27.9 um tall, over the trim
+channel, which runs 79 um on to the core's vss pin at its left edge. The same script, given
+layout/flexcode_core.tcl as well (`make layout` writes build/layout/vss_drop_core.txt), adds the
+band as a mesh held at the pin. The switching core's return joins the band at the pin, so it adds
+nothing to the array's drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fed from the analog core's vss pin
+     - limit
+   * - peak drop at full current (mV)
+     - 1.020
+     - 1.5
+   * - mean drop of the array's units (mV)
+     - 0.899
+     -
+   * - mean drop of the eight reference units (mV)
+     - 0.842
+     - within 0.2 of the array's
+   * - full-scale error from the reference units' shift
+     - -0.060 %
+     -
+   * - worst half error from its mean drop (LSB)
+     - 0.0012 (halves 1a and 1b)
+     -
+
+The band adds 0.40 mV to every unit alike and a slope along the plate's edge that the reference
+units' point-symmetric placement cancels, so the shift and the half errors are those of the plate
+alone.
+
 Switch drivers and pairs
 ------------------------
 
@@ -206,85 +238,86 @@ and the latch must close within 0.3 ns of the rising edge at ff_hot.
      - latch closes (ns)
      - power (mW)
    * - tt
-     - 9.8
-     - 0.478
-     - 0.996
-     - 14.8
+     - 6.7
+     - 0.372
+     - 0.989
+     - 12.7
      - yes
-     - 0.349
-     - 1.48
+     - 0.242
+     - 1.71
    * - ss_cold
-     - 17.7
-     - 0.718
-     - 0.996
-     - 10.1
+     - 7.7
+     - 0.572
+     - 0.988
+     - 8.2
      - yes
-     - 0.607
-     - 1.14
+     - 0.418
+     - 1.32
    * - ff_hot
-     - 5.3
-     - 0.377
-     - 0.995
-     - 18.4
-     - yes
+     - 4.9
      - 0.289
-     - 2.21
+     - 0.985
+     - 15.9
+     - yes
+     - 0.188
+     - 2.45
    * - ff_lowv_hot
-     - 9.0
-     - 0.494
-     - 0.996
-     - 13.5
+     - 6.4
+     - 0.383
+     - 0.987
+     - 12.3
      - yes
-     - 0.379
-     - 1.33
+     - 0.261
+     - 1.51
    * - ss_lowv_hot
-     - 15.6
-     - 0.687
-     - 0.998
-     - 12.1
+     - 7.4
+     - 0.539
+     - 0.993
+     - 11.3
      - yes
-     - 0.506
-     - 1.21
+     - 0.361
+     - 1.40
    * - ss_cold_lowrc
-     - 18.0
-     - 0.713
-     - 0.996
-     - 11.0
+     - 7.7
+     - 0.572
+     - 0.988
+     - 9.3
      - yes
-     - 0.603
-     - 1.14
+     - 0.418
+     - 1.32
    * - ff_hot_highrc
-     - 5.2
-     - 0.376
-     - 0.995
-     - 16.3
+     - 4.9
+     - 0.289
+     - 0.985
+     - 13.8
      - yes
-     - 0.288
-     - 2.21
+     - 0.188
+     - 2.45
    * - ff_cold
-     - 6.5
-     - 0.344
-     - 0.994
-     - 17.9
+     - 5.6
+     - 0.267
+     - 0.982
+     - 14.5
      - yes
-     - 0.269
-     - 1.78
+     - 0.176
+     - 2.04
 
-The main corners come from `signoff sim signoff/switch_core.toml switch_tran --corner` at each
-corner and the crossings from `signoff sim benches/crossings.toml switch_tran --corner` with the
-five crossings, both on the drawn switching core of this step. The clock-to-switch time misses its
-0.6 ns budget wherever the process is slow (0.687 to 0.718 ns), and stays pending after three
-attempts (doc/failures.rst, clock to switch on the drawn switching core). On the schematic with
-estimated wires it read 0.516 ns at ss_cold. The skew meets its budget at every corner.
+The main corners come from `signoff sim signoff/switch_core.toml switch_tran --corner` (runs
+build/signoff/helper-clock.tran_tt and helper-clock.tran_ff_hot) and, at ss_cold, from the CI run of
+commit 18f23c2. The crossings come from `signoff sim benches/crossings.toml switch_tran --corner`
+with the five crossings (run build/signoff/lead.switch_tran_x16), all on the drawn switching core
+with its four buf_16. The clock to switch meets its 0.6 ns budget at every corner, 0.572 ns at
+worst (ss_cold), against 0.687 to 0.718 ns with one buf_16 (doc/failures.rst, clock to switch,
+fourth attempt). The skew meets its budget at every corner.
 
 The hold budget assumes that the latches close within 0.3 ns of the rising edge where the coder's
 selects move soonest. The kit's cells are fastest at ff, 1.95 V and -40 C (the flow's fast library
-ff_n40C_1v95), and there the latches close 0.269 ns after the edge, which leaves 31 ps of the 0.3 ns
-budget. At ff_hot they close after 0.289 ns. The extracted clock tree and the larger latch devices
-cost about 0.12 ns here against the schematic (0.153 ns at ff_cold), so the hold margin is now thin.
-The latch closes 0.607 ns after the edge at ss_cold, past the budget, but there the coder's selects
-move about three times later than at the fast library (3.0 to 3.2 times on the routed select
-paths), so the hold margin is larger.
+ff_n40C_1v95), and there the latches close 0.176 ns after the edge, which leaves 124 ps of the
+0.3 ns budget. At ff_hot they close after 0.188 ns. The four buffers and the faster latches gained
+about 0.1 ns here against the single buf_16 (0.269 ns at ff_cold). The latch closes 0.418 ns after
+the edge at ss_cold, past the budget, but there the coder's selects move about three times later
+than at the fast library (3.0 to 3.2 times on the routed select paths), so the hold margin is
+larger.
 
 Coder
 -----

@@ -254,23 +254,23 @@ Results
 -------
 
 The figures come from ``signoff run signoff/flexcode.toml`` in a CI run (``bash .ci/run`` on a
-clean clone with an empty HOME) of commit 040a828, which ended SIGNOFF PASS on the macro and the
-current core and SIGNOFF OPEN on the switching core, whose clock-to-switch row of our own is
-pending.
+clean clone with an empty HOME) of commit 18f23c2, which ended SIGNOFF PASS on the macro, the
+analog core, the current core and the switching core.
 The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff,
 1.98 V, 105 C, res and cap low). Rows with draws give the worst of 10 fixed-seed mismatch draws at
 each corner. Trimmed rows use the procedure above, with the codes held while the bench moves to the
-corner. The source column says what each figure was simulated on. Both analog cores are drawn and
-extracted with capacitance only: the current core (source_array: the bias with its reference units
-inside the array, the array and the six trim DACs) and the switching core (switch_core: the clock
-buffer, the sixteen latch drivers and the sixteen switch pairs). "Transistors, cores extracted" is
-the whole macro with both extractions in place of their schematics, the select buffers and output
-loads as transistor schematics, and estimated wire loads only between the two cores and from the
-switching core's output pins to the loads, until the analog core is assembled. The coder runs in
-d_cosim there, except in the power bench, which takes the flow's routed netlist of kit cells without
-wire capacitance. "Model" is the error model fed by the extracted current core, at the draw of the
-row, and by the extracted switching core, at the same corner. The coder rows come from its RTL in Icarus and from the
-routed netlist in OpenROAD and OpenSTA.
+corner. The source column says what each figure was simulated on. The analog core (flexcode_core)
+is drawn as one block around the two drawn cores, the current core (source_array: the bias with its
+reference units inside the array, the array and the six trim DACs) and the switching core
+(switch_core: four buf_16 clock buffers, the sixteen latch drivers and the sixteen switch pairs),
+with the sixteen select buffers, the loads, the half buses and the straps. "Transistors, whole core
+extracted" is the whole macro with the analog core's one flat extraction (capacitance only) in
+place of its schematic and the kit's cells as their extracted layouts. The coder runs in d_cosim
+there, except in the power bench, which takes the flow's routed netlist of kit cells without its
+routing. "Model" is the error model fed by the extracted current core, at the draw of the row, by
+the extracted switching core, at the same corner, and by the wiring between them that the analog
+core's extraction adds to each half node and output. The coder rows come from its RTL in Icarus and
+from the routed netlist in OpenROAD and OpenSTA.
 
 .. list-table::
    :header-rows: 1
@@ -284,94 +284,100 @@ routed netlist in OpenROAD and OpenSTA.
      - source
    * - ramp tracking, 52 codes (LSB)
      - at most 1
-     - 0.028
+     - 0.029
      - tt only
      - tt only
-     - transistors, cores extracted
+     - transistors, whole core extracted
    * - sine tracking, 48 samples (LSB)
      - at most 1
      - 0.056
-     - 0.057
+     - 0.056
      - 0.064
-     - transistors, cores extracted
+     - transistors, whole core extracted
    * - INL after trim, worst of 10 draws (LSB)
      - at most 1
-     - 0.161
      - 0.211
-     - 0.172
-     - transistors, cores extracted
+     - 0.249
+     - 0.168
+     - transistors, whole core extracted
    * - DNL after trim, worst of 10 draws (LSB, stretch)
      - at most 0.3
-     - 0.188
-     - 0.227
-     - 0.178
-     - transistors, cores extracted
+     - 0.183
+     - 0.250
+     - 0.181
+     - transistors, whole core extracted
    * - array current over supply and temperature (mA)
      - 3.825 to 4.139
      - 3.985 to 3.988
      - 3.984 to 3.987
      - 3.986 to 3.989
-     - transistors, cores extracted, vss strap drop calculated apart (see below)
+     - transistors, whole core extracted, vss strap drop calculated apart (see below)
    * - full-scale settling (ns)
      - at most 8
-     - 1.27
-     - 1.63
-     - 1.07
-     - transistors, cores extracted
+     - 1.17
+     - 1.49
+     - 0.99
+     - transistors, whole core extracted
    * - clock to output, full-scale step (ns)
      - none
-     - 0.58
-     - 0.83
-     - 0.48
-     - transistors, cores extracted
+     - 0.49
+     - 0.70
+     - 0.40
+     - transistors, whole core extracted
    * - glitch impulse, worst of 28 RSD transitions (pV.s)
      - at most 10
-     - 1.57
-     - 3.56
-     - 1.25
-     - transistors, cores extracted
+     - 1.29
+     - 2.27
+     - 1.24
+     - transistors, whole core extracted
    * - binary 127/128 and back, excursion outside the settled band (mV, our own row)
      - at least 2.0
-     - 14.16
+     - 5.86
      - tt only
      - tt only
-     - transistors, cores extracted
+     - transistors, whole core extracted
+   * - load resistance, each side (ohm, our own row at tt)
+     - 48.5 to 51.5
+     - 49.91
+     - 55.37
+     - 44.37
+     - extracted loads of the analog core
    * - power, coder included (mW)
      - at most 20
-     - 9.42
+     - 9.86
      - tt only
      - tt only
-     - transistors, cores extracted, coder as routed kit cells
+     - transistors, whole core extracted, coder as routed kit cells
    * - MTPR at the worst empty carrier, lowest of 10 draws (dB)
      - at least 38
-     - 43.39
-     - 43.29
      - 43.38
-     - model fed by both extracted cores
+     - 43.30
+     - 43.37
+     - model fed by both extracted cores and the wiring between them
    * - MTPR over the mean of the empty carriers, lowest of 10 draws (dB)
      - none
-     - 44.71
+     - 44.72
      - 44.67
      - 44.72
-     - model fed by both extracted cores
+     - model fed by both extracted cores and the wiring between them
    * - RSD gain over binary coding, lowest of 10 draws (dB, stretch)
      - at least 6
-     - -0.17
-     - 0.31
-     - -0.30
-     - model fed by both extracted cores
+     - -0.23
+     - 0.41
+     - -0.29
+     - model fed by both extracted cores and the wiring between them
    * - model agreement, 33 codes, no mismatch (LSB)
      - at most 0.25
      - 0.0011
      - 0.0015
      - 0.0010
-     - model against transistors, cores extracted
+     - model against transistors, whole core extracted
    * - model against transistors, largest area difference over 28 transitions (pV.s)
      - none
-     - 0.93
-     - 1.33
-     - 1.29
-     - model against transistors, cores extracted
+     - 1.43
+     - 1.21
+     - 1.34
+     - model against transistors, whole core extracted
    * - coder bench (failures, both modes)
      - 0
      - 0
@@ -403,33 +409,43 @@ routed netlist in OpenROAD and OpenSTA.
      - no corners
      - routed netlist
 
+The load rows read each side's extracted segments with the array's current off. The extraction
+gives each side the same four segments, so p against n differs by less than 1e-5 % at every corner,
+and neither the straps' resistance nor a gradient across the row is in the figure, since the
+extraction is capacitance only. The loads follow the kit's res_high_po over process and
+temperature (55.4 ohm at ss_cold with res high, 44.4 ohm at ff_hot with res low), which is why their
+row is held at tt. The full-scale settling sits close to its floor: at ss_cold the analog core alone
+(flexcode_core's own row, 1.49 ns) reads 0.573 ns from clk to the slowest gate crossing and 6.2 time
+constants of 0.853 ns, the loads into the 2 pF of the bench, the extracted wiring (194 and 196 fF
+on outp and outn) and the devices, 2.47 pF in all.
+
 The array current figures leave out the resistance of the vss return, because the extraction is
 capacitance only. It is calculated apart from the drawn straps instead (doc/corners.rst, ground drop
-of the current core): the peak drop at full current is 0.621 mV against a design limit of 1.5 mV,
-and the reference units' mean drop sits 0.057 mV below the array's, which lowers the full-scale
-current by 0.06 %. The worst half error it gives is 0.0012 LSB (Design review, item R28).
+of the current core): fed through the analog core's metal5 band from its vss pin, the peak drop at
+full current is 1.020 mV against a design limit of 1.5 mV, and the reference units' mean drop sits
+0.057 mV below the array's, which lowers the full-scale current by 0.06 %. The worst half error it
+gives is 0.0012 LSB (Design review, item R28).
 
-The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.30 to 1.15 dB,
+The RSD gain is a stretch row and is not met. Over the 30 draws it ran from -0.29 to 1.08 dB,
 because both codings sit on the same quantization floor (43.66 dB at the worst empty carrier with
 ideal halves), and the macro's static and switching errors after trim add little to it (MTPR
-43.29 to 43.73 dB). The largest switching delay less the mean was 179 ps, on a stage 8 half of
-8.0 uA at ss_cold, and the largest glitch charge 36.9 fC, on half 1b at ss_cold. The failure notes record the three runs behind the
-row being out of reach.
+43.30 to 43.72 dB). The largest switching delay less the mean was 220 ps, on a stage 8 half of
+7.6 uA at ss_cold, and the largest glitch charge 7.6 fC, on half 1a at ss_cold. The failure notes
+record the three runs behind the row being out of reach.
 
-The model's area and the transistors' net area over the 28 transitions differ by up to 1.33 pV.s
-(ss_cold), against transistor areas of up to 3.56 pV.s. The difference follows the output level,
+The model's area and the transistors' net area over the 28 transitions differ by up to 1.43 pV.s
+(tt), against transistor areas of up to 2.27 pV.s. The difference follows the output level,
 which the model's fixed d_h and q_h can't express (Design review, item R26).
 
-Trim lowered INL on every one of the 30 draws. Over the same draws the untrimmed INL, derived from
-each trimmed sweep and the six halves' steps at mid code, ran from 0.13 to 0.44 LSB and the untrimmed
-DNL from 0.12 to 0.57 LSB. On two draws trim raised DNL (ss_cold sample 6, 0.166 to 0.216 LSB, and tt
-sample 6, 0.143 to 0.188 LSB).
+Trim lowered INL and DNL on every one of the 30 draws. Over the same draws the untrimmed INL,
+derived from each trimmed sweep and the six halves' steps at mid code, ran from 0.19 to 0.36 LSB
+and the untrimmed DNL from 0.17 to 0.42 LSB.
 
-Power is 7.57 mW from avdd (iref included) and 1.85 mW from dvdd. The drawn drivers and clock buffer
-draw 1.48 mW of that in the switch_tran block bench at tt with every select toggling, which leaves
-about 0.4 mW for the coder and the select buffers. The extraction's wiring and the larger latch
-devices raised the drivers' share from 0.95 mW on the schematic. The transistor netlist of the coder carries no wire
-capacitance, so its share may read a little low. The coder's setup slack of 0.061 ns at
+Power is 7.57 mW from avdd (iref included) and 2.28 mW from dvdd. The drawn drivers and the four
+clock buffers draw 1.71 mW of that in the switch_tran block bench at tt with every select toggling
+(run build/signoff/helper-clock.tran_tt), which leaves about 0.6 mW for the coder and the select
+buffers. The transistor netlist of the coder carries its cells' own extracted wiring but not its
+routing, so its share may read a little low. The coder's setup slack of 0.061 ns at
 ss_n40C_1v60 and hold slack of 0.023 ns at ff_n40C_1v95 are thin, because the select window
 allows a path at most 3.39 times the fast library's delay at the slow one (Design review, item
 R13).
@@ -460,38 +476,39 @@ is there to compare the two codings on one part and as a fallback.
      - 0.024
      - tt only
      - tt only
-     - transistors, cores extracted
+     - transistors, whole core extracted
    * - glitch impulse, worst of 127/128, 63/64 and 191/192 both ways (pV.s)
-     - 1.94
-     - 5.18
-     - 1.08
-     - transistors, cores extracted
+     - 1.12
+     - 2.33
+     - 1.01
+     - transistors, whole core extracted
    * - excursion outside the settled band at 127/128 and back (mV, our own row of at least 2.0)
-     - 14.16
+     - 5.86
      - tt only
      - tt only
-     - transistors, cores extracted
+     - transistors, whole core extracted
    * - MTPR at the worst empty carrier, the same 10 draws as RSD (dB)
-     - 43.33 to 43.63
-     - 42.50 to 43.09
-     - 43.07 to 43.75
-     - model fed by both extracted cores
+     - 43.34 to 43.63
+     - 42.61 to 43.02
+     - 43.09 to 43.75
+     - model fed by both extracted cores and the wiring between them
 
-On the drawn cores binary mode costs glitch impulse. Its heaviest steps move every half (127/128)
-or stage 1 against stages 2 to 8 (63/64 and 191/192), and their net areas reach 5.18 pV.s at
-ss_cold against RSD's 3.56 pV.s (1.94 against 1.57 pV.s at
-tt, 1.08 against 1.25 pV.s at ff_hot). Their peaks are larger still, and only the peaks show that the
-pin reaches the coder. Both codings settle to the same output at every code, so with
-the pin cut off inside the macro the binary ramp would play RSD codes and still track.
+With the faster clock drive of the switching core the two codings' net areas are close. Binary
+mode's heaviest steps move every half (127/128) or stage 1 against stages 2 to 8 (63/64 and
+191/192), and their net areas reach 2.33 pV.s at ss_cold against RSD's 2.27 pV.s (1.12 against
+1.29 pV.s at tt, 1.01 against 1.24 pV.s at ff_hot). Their peaks are larger, and only the peaks show
+that the pin reaches the coder. Both codings settle to the same output at every code, so with the
+pin cut off inside the macro the binary ramp would play RSD codes and still track.
 
 The binary_glitch bench plays codes 127, 128 and 127 with the pin high and reads, over 10 ns from
 each falling edge, the largest excursion of v_d outside the band between its settled levels before
 and after the step. A move that runs straight from one level to the other reads 0, however large it
 is. In binary mode stage 1 moves against stages 2 to 8 there, and at tt the output leaves the band
-by 14.16 mV (the CI run above; 5.19 mV on the schematic switching core of commit 06d23e4). With the
-pin tied to vss inside the macro, a planted fault, the same codes are coded RSD, only the stage 8
-halves move, and the figure is 0.76 mV (the same run's fault check). Our own row asks for at least
-2.0 mV at tt. The other corners were not run for this step.
+by 5.86 mV (the CI run above; 14.16 mV with the single buf_16 of commit 040a828, whose stage 1
+driver crossed 20 ps ahead of the rest). With the pin tied to vss inside the macro, a planted fault,
+the same codes are coded RSD, only the stage 8 halves move, and the figure is 0.89 mV (the same
+run's fault check). Our own row asks for at least 2.0 mV at tt. The other corners were not run for
+this step.
 
 In the model the two codings give the same MTPR within the RSD gain above, since both share the
 record's quantization floor. The binary ramp and excursion rows are ours and not the
@@ -522,6 +539,14 @@ HEIGHT]]``) from the drawn cores.
    with the lowest MTPR, with the worst empty carrier of each circled. The empty carriers are every
    fourth bin from 35 to 159.
 
+.. figure:: flexcode_core_layout.png
+
+   The drawn analog core, 471.5 x 225.7 um: the switching core at the bottom with the sixteen select
+   buffers in front of its drivers, the current core above it with its half buses facing the pairs
+   and their straight metal4 drops of equal length, the trim channel between the two, and the loads
+   at the left end of outp and outn (a dummy, then p n n p p n n p, then a dummy). Trim bits, iref,
+   outp, outn and the supplies leave on the left edge, the selects and clk on the bottom edge.
+
 .. figure:: source_array_layout.png
 
    The drawn current core, 210.6 x 130.7 um: 242 units, two half-size cells and the bias's eight
@@ -532,4 +557,5 @@ HEIGHT]]``) from the drawn cores.
 
    The drawn switching core, 399.0 x 59.1 um: sixteen slots in the order of the array's half buses,
    each a switch pair over its latch driver, with the a and b slots of a stage mirrored, the outp
-   and outn buses along the row and the buf_16's clock tree of 192.3 um to every latch.
+   and outn buses along the row, and four buf_16 in parallel driving a clock tree of 190.8 um from
+   their output bar to every latch.

@@ -351,3 +351,12 @@ limit, and layout/vss_drop.py, run by `make layout`, gives a peak of 0.621 mV at
 the reference units 0.057 mV below the array's mean (Corners and crossings, section Ground drop of
 the current core), while array_current reads 3.984 to 3.989 mA with the reference units inside the
 array.
+
+R24 and R25 are carried by the assembly of the analog core and covered in the CI run of commit
+18f23c2. The layout draws the schematic's four res_high_po segments a side (W 5.73, L 2.24) in one
+row, a dummy, p n n p p n n p, and a dummy, and the rows of our own in signoff/flexcode_core.toml
+read 49.91 ohm on each side at tt and p against n within 1e-5 % at every corner, on the extracted
+segments. The analog core labels the thirty trim bits, iref, outp, outn and the supplies on its left
+edge, which will face the macro's boundary, and only the selects and clk on its bottom edge, which
+will face the coder. The trim wires leave the array's bottom edge on metal2 and run to the left edge
+on their own metal3 tracks, each with one jog. LVS of the macro is still to come.

@@ -430,7 +430,8 @@ extracted core.
 With every driver's inner wiring removed from the extraction, the same deck still read 0.587 ns, and
 the H tree's 192.3 um path is close to the shortest that reaches sixteen latches 24.5 um apart along
 a 399 um row with equal length. So 0.6 ns is out of reach with one buf_16 driving the latches' own
-clock inputs. The row stays pending at 0.718 ns, the second attempt, which is the one drawn.
+clock inputs. The row stayed pending at 0.718 ns, the second attempt, until the fourth attempt
+below changed the clock buffer itself.
 
 Landing vias with no cut
 ------------------------
@@ -446,3 +447,39 @@ The current core's drop rule passed all its prerequisites to vss_drop.py, which 
 after the script. Once the script took a second argument (the analog core's script, for the core's
 own drop map), it tried to read the GDS as Tcl and stopped, and the bus-swap fault's `make layout`
 failed before its LVS could run. The rule now names its arguments.
+
+Clock to switch, fourth attempt
+-------------------------------
+With the analog core to be assembled, the row was taken up again. At ss_cold one buf_16 took 285 ps
+from the pin to its output into the tree and the latches' clock gates, and about 130 to 160 ps of
+that is its first stage, whose PMOS is the kit's hvt device and can't be made faster. Four buf_16 now
+drive the tree in parallel from a metal3 bar that is symmetric about the centre (the script stops if
+their outputs are not mirrored), and the latch's clocked devices, the clkb inverter and the NMOS data
+devices under them were doubled on both sides, so the rising gate still leads. switch_tran reads
+0.572 ns at ss_cold against 0.6 ns, skew 7.7 ps, the gates crossing at 0.985 of the supply or
+higher, and the latch closing 0.188 ns after the rising edge at ff_hot. Two, three and four buffers
+alone gave 0.646, 0.628 and 0.623 ns on copies of the extraction, and a larger predriver PMOS gave
+0.552 ns but pulled the crossing down to 0.971, so it was not kept. A second level of buffers would
+add a second hvt stage of about 130 ps.
+
+Via2 at the new clock root
+--------------------------
+The first drawing of the four buffers' output bar left the tree's first metal2 stub 0.02 um short of
+the via at the bar, which broke Magic's via2.4a and KLayout's via2.5. The root now has its own
+metal2 pad 0.2 um round the bar.
+
+Extracted loads under the generator's model name
+------------------------------------------------
+Magic writes the 5.73 um loads as sky130_fd_pr__res_high_po_5p73 with only l, while the static core
+of the trim, current and agreement benches reads each load's current at xload_*.rbody. The flat
+static core now finds the four loads of each side and writes them as res_high_po with w=5.73, the
+device that the kit's 5p73 subcircuit itself holds, and stops unless it finds four a side.
+
+Settling at ss_cold past the margin
+-----------------------------------
+The first drawing ran metal4 over the whole length of outp and outn for current density, and the
+extraction put 242 and 244 fF of wiring on them. core_step read 1.519 ns at ss_cold, past our
+margin of 1.5 ns, with the clock-to-switch time at 0.573 ns and 6.2 RC at 0.869 ns. Only the stretch
+from the loads to the stage 1 pairs carries more than 3 mA, and 1 um of metal3 takes 3.8 mA at
+105 C, so the overlay now stops at the end of the first slot. The wiring fell to 194 and 196 fF and the
+settling to 1.491 ns.

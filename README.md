@@ -22,99 +22,110 @@ edge after that, 1.5 cycles after the code was sampled.
 
 ## Results
 
-Both analog cores are drawn and extracted with capacitance only, and every macro bench simulates
-both extractions: the current core (source_array, which holds the bias with its eight reference
-units inside the array, the array and the six trim DACs) and the switching core (switch_core, which
-holds the kit's buf_16 clock buffer, the sixteen latch drivers and the sixteen switch pairs). The
-select buffers and output loads are transistor schematics, and the only estimated wires left are the
-half buses from the array's edge to the pairs and the outputs from the switching core's pins to the
-loads, until the analog core is assembled. The coder runs in d_cosim in the clocked benches and as
-the flow's routed kit cells in the power bench. The trim, current and agreement benches solve
-operating points of the analog core's DC path (the extracted current core, the switch pairs taken
-from the switching core's extraction with their gates at the rails that an open latch gives, and the
-loads). The error model takes its half currents from the extracted current core alone and its
-switching from the extracted switching core alone, at the corner of the run.
+The analog core, flexcode_core, is drawn as one block: the current core (source_array, which holds
+the bias with its eight reference units inside the array, the array and the six trim DACs) and the
+switching core (switch_core, which holds four kit buf_16 clock buffers, the sixteen latch drivers
+and the sixteen switch pairs) as subcells, the sixteen kit buf_2 select buffers, the two loads of
+four res_high_po a side, the half buses from the array's edge to the pairs, and the supply straps.
+Every macro bench simulates its one flat extraction (capacitance only), with the kit's cells of the
+benches' drivers and of the routed coder as their extracted layouts too, so signoff's tables read
+"met" for every row. The coder runs in d_cosim in the clocked benches and as the flow's routed kit
+cells, without their routing, in the power bench. The trim, current and agreement benches solve
+operating points of the analog core's DC path, taken from the same flat extraction (the array, the
+loads and the switch pairs, with the pairs' gates at the rails that an open latch gives). The error
+model takes its half currents from the extracted current core alone and its switching from the
+extracted switching core alone, with the wiring between them (each half node's capacitance in the
+flat core less that in the two blocks) from the analog core's extraction, at the corner of the run.
 
-The figures below come from a CI run of commit 040a828 (`bash .ci/run` on a clean clone with an
-empty HOME). `signoff run` ended SIGNOFF PASS on signoff/flexcode.toml and
-signoff/source_array.toml and SIGNOFF OPEN on signoff/switch_core.toml, whose only open item is the
-clock-to-switch row of our own in the pending list. signoff's tables mark the macro's rows "met on
-the schematic", although the netlist handed to each bench holds source_array and switch_core as
-their flat extractions and only the kit's buffers as SPICE cells (read in the cells.spice of that
-run's trim, glitch, model and ramp runs). The datasheet, doc/datasheet.rst,
-gives the pins, the operating conditions, the tester's trim procedure, the error model, the binary
-mode and the same results with their plots.
+The figures below come from a CI run of commit 18f23c2 (`bash .ci/run` on a clean clone with an
+empty HOME). `signoff run` ended SIGNOFF PASS on signoff/flexcode.toml, signoff/flexcode_core.toml,
+signoff/source_array.toml and signoff/switch_core.toml. Every macro row below was met on the whole
+extracted core in that run (the netlist handed to the ramp, sine, step, glitch, power and trim runs
+holds flexcode_core as one flat extraction and no subcircuit of source_array or switch_core, read in
+their cells.spice). The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the
+tester's trim procedure, the error model, the binary mode and the same results with their plots.
 
 | row | limit | tt | ss_cold | ff_hot | extracted |
 |---|---|---|---|---|---|
-| ramp tracking, 52 codes (LSB) | at most 1 | 0.028 | not run | not run | both cores |
-| ramp tracking in binary mode, 52 codes (LSB, our own row) | at most 1 | 0.024 | not run | not run | both cores |
-| binary 127/128 and back, excursion outside the settled band (mV, our own row) | at least 2.0 | 14.16 | not run | not run | both cores |
-| sine tracking, 48 samples (LSB) | at most 1 | 0.056 | 0.057 | 0.064 | both cores |
-| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.161 | 0.211 | 0.172 | both cores |
-| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.188 | 0.227 | 0.178 | both cores |
-| array current over supply and temperature (mA) | 3.825 to 4.139 | 3.985 to 3.988 | 3.984 to 3.987 | 3.986 to 3.989 | both cores |
+| ramp tracking, 52 codes (LSB) | at most 1 | 0.029 | not run | not run | whole core |
+| ramp tracking in binary mode, 52 codes (LSB, our own row) | at most 1 | 0.024 | not run | not run | whole core |
+| binary 127/128 and back, excursion outside the settled band (mV, our own row) | at least 2.0 | 5.86 | not run | not run | whole core |
+| sine tracking, 48 samples (LSB) | at most 1 | 0.056 | 0.056 | 0.064 | whole core |
+| INL after trim, worst of 10 draws (LSB) | at most 1 | 0.211 | 0.249 | 0.168 | whole core |
+| DNL after trim, worst of 10 draws (LSB, stretch) | at most 0.3 | 0.183 | 0.250 | 0.181 | whole core |
+| array current over supply and temperature (mA) | 3.825 to 4.139 | 3.985 to 3.988 | 3.984 to 3.987 | 3.986 to 3.989 | whole core |
 | array current of the current core alone (mA, source_array's row) | 3.825 to 4.139 | 3.984 to 3.985 | 3.984 to 3.985 | 3.985 to 3.986 | current core |
-| full-scale settling (ns) | at most 8 | 1.27 | 1.63 | 1.07 | both cores |
-| glitch impulse, 28 RSD transitions (pV.s) | at most 10 | 1.57 | 3.56 | 1.25 | both cores |
-| glitch impulse of the switching core fed by the current core, 28 transitions (pV.s, switch_core's row) | at most 10 | 1.38 | 2.83 | 1.23 | both cores |
-| gate crossing skew, sixteen halves (ps, our own row) | at most 20 at ss_cold | 9.8 | 17.7 | 5.3 | switching core |
-| clock to switch (ns, our own row) | at most 0.6 at ss_cold | 0.478 | 0.718, unmet | 0.377 | switching core |
-| power, coder included (mW) | at most 20 | 9.42 | not run | not run | both cores |
-| MTPR at the worst empty carrier of 64 averaged symbols, lowest of 10 draws, model (dB) | at least 38 | 43.39 | 43.29 | 43.38 | both cores |
-| MTPR over the mean of the empty carriers, lowest of 10 draws, model (dB) | none | 44.71 | 44.67 | 44.72 | both cores |
-| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.17 | 0.31 | -0.30 | both cores |
-| model agreement, 33 codes, no mismatch (LSB) | at most 0.25 | 0.0011 | 0.0015 | 0.0010 | both cores |
-| model against transistors, largest area difference over 28 transitions (pV.s) | none | 0.93 | 1.33 | 1.29 | both cores |
+| full-scale settling (ns) | at most 8 | 1.17 | 1.49 | 0.99 | whole core |
+| full-scale settling of the analog core alone (ns, flexcode_core's row) | at most 8 | 1.18 | 1.49 | 0.97 | whole core |
+| glitch impulse, 28 RSD transitions (pV.s) | at most 10 | 1.29 | 2.27 | 1.24 | whole core |
+| glitch impulse of the switching core fed by the current core, 28 transitions (pV.s, switch_core's row) | at most 10 | 1.23 | 2.10 | 1.16 | both cores |
+| gate crossing skew, sixteen halves (ps, our own row) | at most 20 at ss_cold | 6.7 | 7.7 | 4.9 | switching core |
+| clock to switch (ns, our own row) | at most 0.6 at ss_cold | 0.372 | 0.572 | 0.289 | switching core |
+| load resistance, each side (ohm, our own row) | 48.5 to 51.5 at tt | 49.91 | 55.37 | 44.37 | whole core |
+| loads p against n (%, our own row) | at most 0.5 | below 1e-5 | below 1e-5 | below 1e-5 | whole core |
+| power, coder included (mW) | at most 20 | 9.86 | not run | not run | whole core |
+| MTPR at the worst empty carrier of 64 averaged symbols, lowest of 10 draws, model (dB) | at least 38 | 43.38 | 43.30 | 43.37 | blocks and wiring |
+| MTPR over the mean of the empty carriers, lowest of 10 draws, model (dB) | none | 44.72 | 44.67 | 44.72 | blocks and wiring |
+| RSD gain over binary, lowest of 10 draws, model (dB, stretch) | at least 6 | -0.23 | 0.41 | -0.29 | blocks and wiring |
+| model agreement, 33 codes, no mismatch (LSB) | at most 0.25 | 0.0011 | 0.0015 | 0.0010 | whole core |
+| model against transistors, largest area difference over 28 transitions (pV.s) | none | 1.43 | 1.21 | 1.34 | whole core |
 | coder bench failures in both modes, reset test unknown outputs | 0 | 0, 0 | | | |
 | coder setup and hold slack, worst of four libraries (ns) | at least 0 | 0.061, 0.023 | | | |
 | coder route violations | 0 | 0 | | | |
 
-The skew and clock-to-switch figures come from switch_tran at each corner (`signoff sim
-signoff/switch_core.toml switch_tran --corner`, runs build/signoff/helper-e.tran_tt and
-helper-e.tran_ff_hot on the same layout), except ss_cold, where the CI run's own row read them. The
-clock to switch stays 0.118 ns over our own budget after three attempts (doc/failures.rst, clock to
-switch on the drawn switching core), since the extracted wiring inside the drivers and the clock
-tree's 177 fF on the one buf_16 cost about 0.2 ns against the schematic. The glitch impulse rose
-from 1.95 to 3.56 pV.s at ss_cold against the run of 06d23e4 with the switching core as a schematic.
-The ground drop of the current core is calculated from its drawn straps, since no bench sees it:
-0.621 mV at most at full current, and the reference units sit 0.057 mV below the array's mean, a
+The skew and clock-to-switch figures at tt and ff_hot come from switch_tran (`signoff sim
+signoff/switch_core.toml switch_tran --corner`, runs build/signoff/helper-clock.tran_tt and
+helper-clock.tran_ff_hot on the same layout), and at ss_cold from the CI run's own rows. Four buf_16
+in parallel and doubled clocked devices in the latches brought the clock to switch from 0.718 to
+0.572 ns at ss_cold (doc/failures.rst, clock to switch, fourth attempt), and with it the glitch
+impulse at ss_cold from 3.56 to 2.27 pV.s and the settling from 1.63 to 1.49 ns. The settling at
+ss_cold sits 0.07 ns above its floor, the clock to switch (0.573 ns in the core) plus 6.2 time
+constants of the 55.4 ohm loads at res high into 2.47 pF (0.853 ns), where the analog core's own
+wiring puts 194 and 196 fF on outp and outn. The load rows read the extracted segments, so the
+mismatch is the drawn geometry's alone, and the loads' straps are not in the figure since the
+extraction is capacitance only. The ground drop of the current core is calculated from its drawn
+straps, since no bench sees it: fed through the analog core's metal5 band from the core's vss pin,
+the peak is 1.020 mV at full current and the reference units sit 0.057 mV below the array's mean, a
 full-scale error of -0.06 % (doc/corners.rst, ground drop of the current core, from `make layout`).
 
 The RSD gain, a stretch row, is not met: both codings share the record's 8-bit quantization floor,
-and the best draw gave 1.15 dB (ss_cold sample 7, doc/failures.rst). The lock marks the row out of reach.
-The planted faults were all caught on the drawn cores: half 4a's swapped pair, patched in the
-switching core's schematic and layout alike, gave a ramp error of 12.96 LSB; the stage 2 drivers
-clocked through an inverter, patched alike, gave MTPR of 21.98 to 22.30 dB over the 30 draws; the
-macro's binary pin tied to vss gave an excursion of 0.76 mV; the residue passed as 2r - 128 S gave
-4793 coder bench failures; stage 1's b select taken from the RSD coding in binary mode gave 368; and
-each of the three layout faults failed its core's LVS (a unit moved from half 1a to 1b, a reference
-unit's drain on half 1a's bus, pair 1a's gates swapped at its driver). Both circuit faults kept
-LVS matching.
+and the best draw gave 1.08 dB (ss_cold sample 1, doc/failures.rst). The
+lock marks the row out of reach. The planted faults were all caught on the drawn cores: half 4a's
+swapped pair, patched in the switching core's schematic and layout alike, gave a ramp error of
+12.30 LSB; the stage 2 drivers clocked through an inverter, patched alike, gave MTPR of 22.04 to
+22.34 dB over the 30 draws; the macro's binary pin tied to vss gave an excursion of 0.89 mV; the
+residue passed as 2r - 128 S gave 4793 coder bench failures; stage 1's b select taken from the RSD
+coding in binary mode gave 368; and each of the four layout faults failed its core's LVS (a unit
+moved from half 1a to 1b, a reference unit's drain on half 1a's bus, pair 1a's gates swapped at its
+driver, and the buses of halves 2a and 3a swapped between the array's edge and the pairs). Both
+circuit faults kept LVS matching.
 
-The current core is 210.6 x 130.7 um, with an LVS match of 717 devices and 3527 fF of wiring. Its
-extraction keeps every unit and reference unit as its own device (no m), so each has its own
-mismatch draw. The switching core is 399.0 x 59.1 um, with an LVS match of 428 devices and 2813 fF
-of wiring. It is about three times the array's width, because the drivers' 48 finger pitches set
-each slot, so the assembled core's half buses will need runs along the row to reach their pairs.
-The analog core and the hard macro are not assembled yet, so signoff/flexcode_core.limits.toml and
-signoff/macro.limits.toml wait in the pending list.
+The analog core is 471.5 x 225.7 um, with an LVS match of 1381 devices and 7679 fF of wiring. The
+switching core sits at the bottom with the select buffers in front of its drivers, and the current
+core above it faces the pairs with its half buses. Each bus drops straight down on metal4 to its
+pair, and buses whose pairs lie past the array's edge run on straight first, so every drop has the
+same length and the a and b buses of a stage are equal. The trim bits, iref, outp, outn and the
+supplies leave on the left edge, which will face the macro's boundary, and the selects and clk on
+the bottom edge, which will face the coder. The current core is 210.6 x 130.7 um (717 devices,
+3527 fF of wiring), and the switching core 399.0 x 59.1 um (560 devices, 2951 fF).
+
+![analog core layout](doc/flexcode_core_layout.png)
 
 ![current core layout](doc/source_array_layout.png)
 
 ![switching core layout](doc/switch_core_layout.png)
 
-The whole of `make check` took 96.5 CPU minutes (user plus sys) and 23.5 minutes on 8 cores in that
-run, against 72.0 CPU minutes for commit 06d23e4 with the switching core as a schematic. The benches
-run single-threaded, eight at a time. By the CPU that each command bench prints and the transient
-analysis time that each deck prints, in that run each trim draw took 21 to 38 s (828 s over the 30
-draws), each model draw 12 to 17 s (430 s), each current run 8 to 13 s (131 s), agreement 257 to
-284 s a corner, sine 142 to 149 s, glitch 271 to 304 s, step 67 to 75 s, ramp 164 s, the binary
-ramp 191 s, power 159 s, the switching core's core bench 139 to 144 s a corner and switch_tran 65 s
-at ss_cold, and the binary glitch deck 52 s and the array bench 2 s a point of wall time. The five
-faults of the macro took 494 s of wall time on 8 cores. Clocked runs use ngspice's KLU solver and
-the static sweeps its default one. The block benches at the main corners and the crossings of
-process, supply, temperature and passives are in doc/corners.rst.
+The whole of `make check` took 112.8 CPU minutes (user plus sys) and 28.3 minutes on 8 cores in that
+run, against 95.0 CPU minutes for commit 6a634e3 with the cores joined by estimated wires. The
+benches run single-threaded, eight at a time. By the CPU that each command bench prints and the
+transient analysis time that each deck prints, in that run each trim draw took 18 to 29 s (667 s
+over the 30 draws), each model draw 15 to 22 s (515 s), each current run 6 to 8 s (86 s),
+agreement 306 to 344 s a corner, sine 167 to 171 s, glitch 351 to 402 s, step 92 to 96 s, ramp
+177 s, the binary ramp 203 s, power 220 s, the analog core's core_step 20 to 27 s and loads 3 to
+4 s a corner, the switching core's core bench 172 to 204 s a corner and switch_tran 81 s at ss_cold,
+and the flow 64 s. The five faults of the macro took 546 s of wall time on 8 cores. Clocked runs use
+ngspice's KLU solver and the static sweeps its default one. The block benches at the main corners
+and the crossings of process, supply, temperature and passives are in doc/corners.rst.
 
 The ramp at tt, as `make sim` plots it:
 
