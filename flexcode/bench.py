@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from flexcode import coding, measure, trim
+from flexcode.model import HALVES
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
@@ -300,7 +301,6 @@ def _instance(line):
 
 
 HALF_NET = re.compile(r"h\d[ab]")
-HALF_NAMES = tuple(f"{stage}{side}" for stage in range(1, STAGES + 1) for side in "ab")
 RAILS = ("avdd", "dvdd", "vss")
 LOAD_MODEL = re.compile(r"sky130_fd_pr__res_high_po(?:_(\d+)p(\d+))?")
 
@@ -324,6 +324,12 @@ def switch_pairs(switching):
     return pairs
 
 
+def holds_switch_core(core):
+    """Whether a flexcode_core's statements instance switch_core, as its schematic does; its flat
+    extraction holds devices only."""
+    return any(_instance(line)[2] == "switch_core" for line in core[1:-1] if re.match(r"[xX]", line))
+
+
 def static_core(netlist):
     """The analog core's DC path as a subcircuit flexcode_static for operating points, built from the
     flexcode_core that signoff supplies: the array, loads and wiring, the switch pairs, and each pair's
@@ -338,15 +344,14 @@ def static_core(netlist):
     if "clk" not in ports:
         raise SystemExit("flexcode_core has no clk port")
     ports.remove("clk")
-    hierarchical = any(_instance(line)[2] == "switch_core" for line in core[1:-1] if re.match(r"[xX]", line))
-    body = _schematic_static(core, netlist) if hierarchical else _extracted_static(core)
+    body = _schematic_static(core, netlist) if holds_switch_core(core) else _extracted_static(core)
     return "\n".join([f".subckt flexcode_static {' '.join(ports)}", *body, ".ends flexcode_static"])
 
 
 def _gate_sources(select):
     """B sources for the pair gates, select(half) naming the net that carries each half's select."""
     gates = []
-    for half in HALF_NAMES:
+    for half in HALVES:
         gates += [f"Bgp_{half} gp{half} vss V = v({select(half)})",
                   f"Bgn_{half} gn{half} vss V = v(dvdd) - v({select(half)})"]
     return gates
@@ -364,7 +369,7 @@ def _schematic_static(core, netlist):
     kept = [line for line in core[1:-1]
             if line.strip() and not re.match(r"(\*|(Xbuf_[ab]\d|Xswitch)\s)", line, re.I)]
     pairs = [f"Xpair_{name[1:]} {line.split(None, 1)[1]}" for name, _, line in switch_pairs(switching)]
-    if sorted(buffered) != sorted(f"d{half}" for half in HALF_NAMES):
+    if sorted(buffered) != sorted(f"d{half}" for half in HALVES):
         raise SystemExit(f"flexcode_core buffers the selects onto {sorted(buffered)}, not d1a to d8b")
     return [*kept, *pairs, *_gate_sources(lambda half: buffered[f"d{half}"])]
 
@@ -395,7 +400,7 @@ def _extracted_static(core):
         if halves and outputs:
             sides.setdefault((halves[0][1:], outputs.pop()[3]), []).append(index)
     gates = {key: {devices[index][1][1] for index in found} for key, found in sides.items()}
-    if sorted(sides) != sorted((half, side) for half in HALF_NAMES for side in "pn") or \
+    if sorted(sides) != sorted((half, side) for half in HALVES for side in "pn") or \
             any(len(nets) != 1 for nets in gates.values()) or len(set().union(*gates.values())) != 32:
         raise SystemExit(f"the extracted flexcode_core has pairs on {len(sides)} of the 32 half and output pairings, "
                          f"with {len(set().union(*gates.values()))} gate nets, not 32 with one gate net each")
@@ -424,7 +429,7 @@ def _extracted_static(core):
     driven = {net for key in gates for net in gates[key]}
     if not driven <= reached:
         raise SystemExit(f"no logic drives the pair gates {sorted(driven - reached)}")
-    inputs = {f"sel_{half[1]}{half[0]}" for half in HALF_NAMES} | {"clk"}
+    inputs = {f"sel_{half[1]}{half[0]}" for half in HALVES} | {"clk"}
     gated = {devices[index][1][1] for index in logic}
     if not inputs <= gated:
         raise SystemExit(f"the selects or clk {sorted(inputs - gated)} reach no logic gate")

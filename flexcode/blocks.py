@@ -88,7 +88,7 @@ def wire_capacitance(netlist):
     --schematic, flexcode_core is hierarchical and holds no wiring, so the wire is zero."""
     text = Path(netlist).read_text()
     core = bench._statements(text, "flexcode_core", "the sign-off netlist")
-    if any(bench._instance(line)[2] == "switch_core" for line in core[1:-1] if re.match(r"[xX]", line)):
+    if bench.holds_switch_core(core):
         return np.zeros(len(model.HALVES)), np.zeros(2)
     nodes = [f"h{half}" for half in model.HALVES] + ["outp", "outn"]
     whole = node_capacitance(core, nodes)

@@ -108,6 +108,22 @@ for {set x 0} {$x < 16} {incr x} {
 if {$found != $references} { error "$found reference units, not $references" }
 if {2 * $sum_x != 15 * $found || 2 * $sum_y != 15 * $found} { error "reference units are not centred" }
 
+# a contact row across the diffusion from left to right, 0.17 um tall from y, with its li
+proc diffusion_contact {left right y} {
+    rect ndc [expr {$left + 0.06}] $y [expr {$right - 0.06}] [expr {$y + 0.17}]
+    rect li [expr {$left - 0.02}] $y [expr {$right + 0.02}] [expr {$y + 0.17}]
+}
+
+# poly contacts and li pads for gates that reach out left of the diffusion edge x, at heights ys;
+# mcon 0 leaves the pads off metal1
+proc gate_contacts {x ys {mcon 1}} {
+    foreach y $ys {
+        rect pc [expr {$x - 0.45}] $y [expr {$x - 0.28}] [expr {$y + 0.17}]
+        rect li [expr {$x - 0.93}] [expr {$y - 0.085}] [expr {$x - 0.20}] [expr {$y + 0.255}]
+        if {$mcon} { rect mcon [expr {$x - 0.85}] $y [expr {$x - 0.68}] [expr {$y + 0.17}] }
+    }
+}
+
 # unit, half-size, reference and dummy cells
 # A dummy ties its gates, middle node and drain to the tap with local interconnect. A reference unit
 # ties its drain to its own vb gate strap, so the eight of them form the mirror's diode.
@@ -135,25 +151,16 @@ proc draw_cell {name source_width cascode_width kind} {
     rect poly [expr {$x - 0.53}] 2.95 [expr {$cascode_right + 0.13}] 3.45
 
     # source, middle and drain contacts
-    rect ndc [expr {$x + 0.06}] 0.93 [expr {$source_right - 0.06}] 1.10
-    rect li [expr {$x - 0.02}] 0.93 [expr {$source_right + 0.02}] 1.10
+    diffusion_contact $x $source_right 0.93
     rect li [expr {$x + 0.3}] 0.195 [expr {$source_right - 0.3}] 1.10
-    rect ndc [expr {$x + 0.06}] 2.30 [expr {$source_right - 0.06}] 2.47
-    rect li [expr {$x - 0.02}] 2.30 [expr {$source_right + 0.02}] 2.47
-    rect ndc [expr {$cascode_left + 0.06}] 3.55 [expr {$cascode_right - 0.06}] 3.72
-    rect li [expr {$cascode_left - 0.02}] 3.55 [expr {$cascode_right + 0.02}] 3.72
+    diffusion_contact $x $source_right 2.30
+    diffusion_contact $cascode_left $cascode_right 3.55
     rect li [expr {$cascode_left + 0.3}] 3.55 [expr {$cascode_right - 0.3}] 4.12
     rect mcon [expr {$cascode_left + 0.4}] 3.87 [expr {$cascode_right - 0.4}] 4.04
     rect m1 0.07 3.81 [expr {$pitch_x - 0.07}] 4.10
 
     # gate contacts under the vb and vcas straps
-    foreach y {1.615 3.115} {
-        rect pc [expr {$x - 0.45}] $y [expr {$x - 0.28}] [expr {$y + 0.17}]
-        rect li [expr {$x - 0.93}] [expr {$y - 0.085}] [expr {$x - 0.20}] [expr {$y + 0.255}]
-        if {$kind ne "dummy"} {
-            rect mcon [expr {$x - 0.85}] $y [expr {$x - 0.68}] [expr {$y + 0.17}]
-        }
-    }
+    gate_contacts $x {1.615 3.115} [expr {$kind ne "dummy"}]
     rect m1 0 1.45 $pitch_x 1.95
     rect m1 0 2.95 $pitch_x 3.45
 
@@ -188,19 +195,13 @@ proc dac_column {cx source_width gates} {
     rect poly [expr {$x - 0.53}] 1.20 [expr {$x - 0.28}] $top
     rect poly [expr {$x - 0.53}] 7.00 [expr {$xc + 1.63}] 7.50
 
-    rect ndc [expr {$x + 0.06}] 0.93 [expr {$x + $source_width - 0.06}] 1.10
-    rect li [expr {$x - 0.02}] 0.93 [expr {$x + $source_width + 0.02}] 1.10
+    diffusion_contact $x [expr {$x + $source_width}] 0.93
     rect li [expr {$x + 0.3}] 0.195 [expr {$x + $source_width - 0.3}] 1.10
-    rect ndc [expr {$xc + 0.06}] 7.60 [expr {$xc + 1.44}] 7.77
-    rect li [expr {$xc - 0.02}] 7.60 [expr {$xc + 1.52}] 7.77
+    diffusion_contact $xc [expr {$xc + 1.5}] 7.60
     rect li [expr {$xc + 0.2}] 7.60 [expr {$xc + 1.3}] 8.17
     rect mcon [expr {$xc + 0.3}] 7.92 [expr {$xc + 1.2}] 8.09
 
-    foreach y {1.615 7.165} {
-        rect pc [expr {$x - 0.45}] $y [expr {$x - 0.28}] [expr {$y + 0.17}]
-        rect li [expr {$x - 0.93}] [expr {$y - 0.085}] [expr {$x - 0.20}] [expr {$y + 0.255}]
-        rect mcon [expr {$x - 0.85}] $y [expr {$x - 0.68}] [expr {$y + 0.17}]
-    }
+    gate_contacts $x {1.615 7.165}
     rect m1 [expr {$cx + 0.53}] 7.10 [expr {$cx + 3.70}] 7.40
     rect via1 [expr {$cx + 3.30}] 7.12 [expr {$cx + 3.56}] 7.38
 }
@@ -212,20 +213,13 @@ proc dac_unit_column {cx pad_right} {
     rect ndiff [expr {$x + 0.5}] 2.70 [expr {$x + 3.5}] 3.78
     rect poly [expr {$x - 0.53}] 1.20 [expr {$x + 4.13}] 2.20
     rect poly [expr {$x - 0.53}] 2.95 [expr {$x + 3.63}] 3.45
-    rect ndc [expr {$x + 0.06}] 0.93 [expr {$x + 3.94}] 1.10
-    rect li [expr {$x - 0.02}] 0.93 [expr {$x + 4.02}] 1.10
+    diffusion_contact $x [expr {$x + 4}] 0.93
     rect li [expr {$x + 0.3}] 0.195 [expr {$x + 3.7}] 1.10
-    rect ndc [expr {$x + 0.06}] 2.30 [expr {$x + 3.94}] 2.47
-    rect li [expr {$x - 0.02}] 2.30 [expr {$x + 4.02}] 2.47
-    rect ndc [expr {$x + 0.56}] 3.55 [expr {$x + 3.44}] 3.72
-    rect li [expr {$x + 0.48}] 3.55 [expr {$x + 3.52}] 3.72
+    diffusion_contact $x [expr {$x + 4}] 2.30
+    diffusion_contact [expr {$x + 0.5}] [expr {$x + 3.5}] 3.55
     rect li [expr {$x + 0.8}] 3.55 [expr {$x + 3.2}] 8.17
     rect mcon [expr {$x + 0.9}] 7.92 [expr {$x + 3.1}] 8.09
-    foreach y {1.615 3.115} {
-        rect pc [expr {$x - 0.45}] $y [expr {$x - 0.28}] [expr {$y + 0.17}]
-        rect li [expr {$x - 0.93}] [expr {$y - 0.085}] [expr {$x - 0.20}] [expr {$y + 0.255}]
-        rect mcon [expr {$x - 0.85}] $y [expr {$x - 0.68}] [expr {$y + 0.17}]
-    }
+    gate_contacts $x {1.615 3.115}
     rect m1 [expr {$cx + 0.53}] 2.95 $pad_right 3.45
 }
 
